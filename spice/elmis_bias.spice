@@ -1,0 +1,71 @@
+.subckt elmis_bias ibias ng vx_ref vr vt vcg ibp_amp ibn_cmp ref_en_h vdd vddh vss
+
+* every ratio is made of repeated unit devices, because the kit bins each
+* width separately and a W = 5 pfet carries 1.85 times a W = 1 one, not 5
+
+* reference diode, five units of 200 nA
+xmref1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref3 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref4 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref5 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* core pfet diode, 200 nA
+xmn1 pcore ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpcore pcore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* element gate, 1 uA into a diode of 160 element units (6.25 nA a unit)
+* the current gives ng a 0.3 us time constant on about 9 pF of element gates,
+* so the kick of an element's drain switch settles well within the arm time
+xmpng1 ng pcore vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpng2 ng pcore vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpng3 ng pcore vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpng4 ng pcore vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpng5 ng pcore vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmng ng ng vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=24.65 as=24.65 pd=180.8 ps=180.8
+
+* vx_ref, lvt diode at 100 nA (two units in series)
+xmpvx1 vx_ref pcore pvx vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpvx2 pvx pcore vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmvx vx_ref vx_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=10 ad=0.35 as=0.35 pd=2.98 ps=2.98
+
+* vddh pfet diode, 400 nA through thick cascodes so the thin sinks stay under vdd
+xmn2a nc2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2b nc2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc2 phv vdd nc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmphv1 phv phv vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmphv2 phv phv vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* amplifier bias, 100 nA sunk (two units in series)
+xmn3a nc3a ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn3b nc3 ibias nc3a vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc3 ibp_amp vdd nc3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vr, pfet follower on a thick diode: sinks the restore current and the reset's kick
+xmpb vb phv vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnb vb vb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpr1 vr phv vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpr2 vr phv vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfr vss vb vr vr sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcvr vss vr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* vcg, lvt diode plus thick pfet diode: the restore pin then sits about 0.5 V above vr
+xmpg vcg phv vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgp vcl vcl vcg vcg sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgn vcl vcl vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* enable
+xmei ref_enb ref_en_h vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmen ref_enb ref_en_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* vt, 200 nA through a poly resistor above vr, calibration only
+* with the source off vt rests at vr, so the comparator input never floats
+xmpt nt1 phv vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmst vt ref_enb nt1 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrt vt vr vss sky130_fd_pr__res_high_po w=0.35 l=145
+
+* comparator bias, 200 nA sourced, calibration only
+xmpc nc4 phv vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsc ibn_cmp ref_enb nc4 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.ends elmis_bias

@@ -1,0 +1,571 @@
+`timescale 1ns/1ps
+
+module elmis_ctrl_tb;
+
+  localparam int ARM_CLOCKS = 40;
+  localparam int SETTLE_CLOCKS = 100;
+  localparam real CLOCK_NS = 100.0;
+  localparam real HALF_NS = 50.0;
+
+  // analog side
+  localparam real C_INT = 3.1e-12;
+  localparam real V_RESET = 1.9;
+  localparam real I_RESTORE = 11.7e-9;
+  localparam real STEP_NS = 1.0;
+  localparam real COMPARATOR_DELAY_NS = 12.25;
+
+  logic        clk = 1'b0, rst_n = 1'b0;
+  logic        cal = 1'b0, wr = 1'b0, stim = 1'b0;
+  logic [7:0]  code = '0;
+  logic [3:0]  rsel = '0;
+  logic        cmp = 1'b0;
+  logic        busy, err, s_rst, s_dump, s_int, s_elec, mute, cal_on;
+  logic [13:0] rdata;
+  logic [11:0] sel;
+
+  elmis_ctrl #(.ARM_CLOCKS(ARM_CLOCKS), .SETTLE_CLOCKS(SETTLE_CLOCKS)) dut (.*);
+
+  always #(CLOCK_NS / 2) clk = ~clk;
+
+  // behavioural analog side
+  real nominal_na [12] = '{6.0, 10.5, 18.4, 32.2, 56.3, 98.5, 172.0, 302.0, 528.0, 924.0, 1617.0, 2830.0};
+  real mismatch [12] = '{1.08, 0.95, 1.04, 0.97, 1.06, 0.93, 1.02, 0.98, 1.05, 0.96, 1.03, 0.99};
+  real element_current [12];
+  real bleed_current = 12.0e-9;
+  real threshold_offset = 0.030;
+  real extra_delay_ns [22];
+  real pedestal_shift = 0.0;
+  logic force_cmp_low = 1'b0;
+  real v_int = V_RESET;
+  real sink_current;
+  int  measurement = -1;
+
+  function automatic real selected_current(input logic [11:0] set);
+    selected_current = 0.0;
+    for (int k = 0; k < 12; k++)
+      if (set[k]) selected_current += element_current[k];
+  endfunction
+
+  always begin
+    if (s_rst !== 1'b0) begin
+      v_int = V_RESET;
+      @(s_rst);
+    end else begin
+      #(STEP_NS);
+      sink_current = (s_int && !s_dump && !s_elec && !mute) ? bleed_current + selected_current(sel) : 0.0;
+      v_int = v_int + (I_RESTORE - sink_current) * STEP_NS * 1.0e-9 / C_INT;
+    end
+  end
+
+  wire cmp_raw = cal_on && !force_cmp_low && (v_int > V_RESET + threshold_offset);
+
+  always @(cmp_raw)
+    if (cmp_raw)
+      cmp <= #(COMPARATOR_DELAY_NS + ((measurement >= 0 && measurement < 22) ? extra_delay_ns[measurement] : 0.0)) 1'b1;
+    else
+      cmp <= #(COMPARATOR_DELAY_NS) 1'b0;
+
+  always @(posedge cal_on) measurement = -1;
+
+  // check bookkeeping
+  int passed = 0, failed = 0;
+
+  task automatic check(input string name, input bit ok);
+    if (ok) begin
+      passed++;
+      $display("PASS %s", name);
+    end else begin
+      failed++;
+      $display("FAIL %s", name);
+    end
+  endtask
+
+  task automatic clocks(input int count);
+    repeat (count) @(posedge clk);
+  endtask
+
+  // sequence monitor
+  real  release_time, window_start, previous_end, busy_rise;
+  int   expected_count [22];
+  int   sequence_errors = 0;
+  int   measurements_seen = 0;
+  logic [11:0] window_sel [22];
+
+  always @(posedge busy) busy_rise = $realtime;
+
+  always @(negedge s_rst) if (cal_on) begin
+    measurement++;
+    release_time = $realtime;
+    if (measurement == 0) begin
+      if ($realtime - busy_rise != (SETTLE_CLOCKS + ARM_CLOCKS) * CLOCK_NS) begin
+        sequence_errors++;
+        $display("  first release %0.1f ns after busy", $realtime - busy_rise);
+      end
+    end else if ($realtime - previous_end != ARM_CLOCKS * CLOCK_NS) begin
+      sequence_errors++;
+      $display("  arm of measurement %0d lasted %0.1f ns", measurement, $realtime - previous_end);
+    end
+  end
+
+  always @(posedge s_int) if (cal_on) begin
+    window_start = $realtime;
+    window_sel[measurement] = sel;
+    expected_count[measurement] = -1;
+    measurements_seen++;
+    if ($realtime - release_time != CLOCK_NS) begin
+      sequence_errors++;
+      $display("  window %0d began %0.1f ns after the release", measurement, $realtime - release_time);
+    end
+    #1;
+    if (s_dump !== 1'b0 || s_rst !== 1'b0 || mute !== 1'b0) begin
+      sequence_errors++;
+      $display("  window %0d switches wrong at its start", measurement);
+    end
+  end
+
+  always @(posedge mute) if (cal_on) begin
+    if ($realtime - window_start != ((measurement == 9) ? 16 : 8) * CLOCK_NS) begin
+      sequence_errors++;
+      $display("  window %0d lasted %0.1f ns", measurement, $realtime - window_start);
+    end
+  end
+
+  always @(posedge cmp) if (s_int && measurement >= 0 && expected_count[measurement] < 0)
+    expected_count[measurement] = int'($floor(($realtime - window_start) / HALF_NS)) + 1;
+
+  always @(negedge s_int) if (busy) begin
+    previous_end = $realtime;
+    #1;
+    if (s_rst !== 1'b1 || s_dump !== 1'b1 || mute !== 1'b0) begin
+      sequence_errors++;
+      $display("  measurement %0d switches wrong at its end", measurement);
+    end
+  end
+
+  // electrode watch
+  logic electrode_forbidden = 1'b0;
+  int   electrode_violations = 0;
+
+  always @(posedge s_elec) if (electrode_forbidden) electrode_violations++;
+
+  task automatic forbid_electrode();
+    electrode_violations = 0;
+    electrode_forbidden = 1'b1;
+  endtask
+
+  // stimulus helpers
+  task automatic write_code(input logic [7:0] value);
+    code = value;
+    wr = 1'b1;
+    clocks(4);
+    wr = 1'b0;
+    clocks(2);
+  endtask
+
+  task automatic wait_idle(input int limit, output bit ok);
+    ok = 1'b0;
+    for (int i = 0; i < limit; i++) begin
+      @(posedge clk);
+      if (!busy) begin
+        ok = 1'b1;
+        return;
+      end
+    end
+  endtask
+
+  task automatic apply_code(input logic [7:0] value);
+    bit ok;
+    write_code(value);
+    clocks(2);
+    wait_idle(200, ok);
+  endtask
+
+  task automatic calibrate(output bit finished);
+    for (int m = 0; m < 22; m++) expected_count[m] = -1;
+    sequence_errors = 0;
+    measurements_seen = 0;
+    cal = 1'b1;
+    clocks(4);
+    cal = 1'b0;
+    clocks(4);
+    wait_idle(20000, finished);
+  endtask
+
+  // read-back as the fixed-point values that the search uses
+  int weight_fx [12];
+  int bleed_fx;
+  int pedestal_sum;
+  int raw_count;
+
+  function automatic int signed14(input logic [13:0] value);
+    signed14 = $signed(value);
+  endfunction
+
+  task automatic read_back();
+    int fraction;
+    rsel = 4'd12;
+    #1 pedestal_sum = rdata;
+    fraction = (-pedestal_sum) & 7;
+    for (int k = 0; k < 12; k++) begin
+      rsel = 4'(k);
+      #1 weight_fx[k] = 8 * signed14(rdata) + fraction;
+    end
+    rsel = 4'd13;
+    #1 bleed_fx = 8 * signed14(rdata) + fraction;
+    rsel = 4'd14;
+    #1 raw_count = rdata;
+    rsel = 4'd0;
+  endtask
+
+  function automatic logic [11:0] reference_search(input int value);
+    int target, sum;
+    reference_search = '0;
+    if (value == 0) return '0;
+    target = value * 256 - bleed_fx + (weight_fx[0] >>> 1);
+    if (target < 0) target = 0;
+    sum = 0;
+    for (int k = 11; k >= 0; k--)
+      if (sum + weight_fx[k] <= target) begin
+        sum += weight_fx[k];
+        reference_search[k] = 1'b1;
+      end
+  endfunction
+
+  task automatic sweep_codes(input string name, input bit judge_levels);
+    int mismatches = 0;
+    real level, worst = 0.0;
+    for (int c = 0; c < 256; c++) begin
+      apply_code(8'(c));
+      if (sel !== reference_search(c)) begin
+        mismatches++;
+        if (mismatches <= 4) $display("  code %0d: sel %03h, reference %03h", c, sel, reference_search(c));
+      end
+      if (c > 0) begin
+        level = (bleed_current + selected_current(sel)) / (2.0 * I_RESTORE) - c;
+        if (level < 0) level = -level;
+        if (level > worst) worst = level;
+      end
+    end
+    $display("  %0d mismatches, worst level error %0.3f LSB", mismatches, worst);
+    check({name, ": search matches the reference at all 256 codes"}, mismatches == 0);
+    if (judge_levels) check({name, ": model levels 1 to 255 within 0.5 LSB"}, worst <= 0.5);
+  endtask
+
+  // exact checks of one calibration against the counts seen by the monitor
+  task automatic check_calibration(input string name, input int fraction);
+    int expected_sum = 0;
+    bit weights_ok = 1'b1, sel_ok = 1'b1;
+    read_back();
+    for (int m = 1; m <= 8; m++) expected_sum += expected_count[m];
+    check({name, ": 22 measurements with correct switch timing"}, measurements_seen == 22 && sequence_errors == 0);
+    for (int m = 0; m < 22; m++)
+      if (window_sel[m] !== ((m < 10) ? 12'd0 : 12'd1 << (m - 10))) sel_ok = 1'b0;
+    check({name, ": sel is zero for pedestals and one-hot for elements"}, sel_ok);
+    $display("  pedestal counts %0d (discarded), %0d .. %0d, bleed %0d, sum %0d",
+             expected_count[0], expected_count[1], expected_count[8], expected_count[9], pedestal_sum);
+    check({name, ": pedestal sum (rsel 12) excludes the first pedestal"}, pedestal_sum == expected_sum);
+    check({name, ": pedestal fraction"}, (pedestal_sum & 7) == fraction);
+    check({name, ": bleed weight (rsel 13) is the 16-clock pedestal less the average"},
+          bleed_fx == 8 * expected_count[9] - pedestal_sum);
+    for (int k = 0; k < 12; k++)
+      if (weight_fx[k] != 8 * expected_count[10 + k] - pedestal_sum) begin
+        weights_ok = 1'b0;
+        $display("  weight %0d read %0d/8, expected %0d/8", k, weight_fx[k], 8 * expected_count[10 + k] - pedestal_sum);
+      end
+    check({name, ": weights (rsel 0 to 11) are counts less the pedestal average"}, weights_ok);
+    check({name, ": raw count (rsel 14) is the last measurement"}, raw_count == expected_count[21]);
+    rsel = 4'd15;
+    #1 check({name, ": rsel 15 reads zero"}, rdata === 14'd0);
+    rsel = 4'd0;
+  endtask
+
+  function automatic bit weights_near_model();
+    real expected;
+    weights_near_model = 1'b1;
+    for (int k = 0; k < 12; k++) begin
+      expected = 16.0 * element_current[k] / I_RESTORE - pedestal_shift;
+      if (weight_fx[k] / 8.0 < expected - 1.0 || weight_fx[k] / 8.0 > expected + 1.0) begin
+        weights_near_model = 1'b0;
+        $display("  weight %0d is %0.3f, model %0.3f", k, weight_fx[k] / 8.0, expected);
+      end
+    end
+  endfunction
+
+  // reset checks
+  int reset_unknown = 0;
+
+  task automatic count_unknown(input string when);
+    logic [33:0] outputs;
+    outputs = {busy, err, cal_on, s_rst, s_dump, s_int, s_elec, mute, sel, rdata};
+    for (int i = 0; i < 34; i++)
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) reset_unknown++;
+    for (int r = 0; r < 16; r++) begin
+      rsel = 4'(r);
+      #1;
+      for (int i = 0; i < 14; i++)
+        if (rdata[i] !== 1'b0 && rdata[i] !== 1'b1) reset_unknown++;
+    end
+    rsel = 4'd0;
+    #1 $display("  %s: %0d unknown output bits so far", when, reset_unknown);
+  endtask
+
+  task automatic read_all_ones(output bit all_ones);
+    all_ones = 1'b1;
+    for (int r = 0; r < 14; r++) begin
+      rsel = 4'(r);
+      #1 if (rdata !== 14'h3fff) all_ones = 1'b0;
+    end
+    rsel = 4'd0;
+  endtask
+
+  function automatic bit idle_outputs();
+    idle_outputs = s_rst === 1'b1 && s_dump === 1'b1 && s_int === 1'b0 && s_elec === 1'b0
+                && mute === 1'b0 && cal_on === 1'b0 && sel === 12'd0 && busy === 1'b0;
+  endfunction
+
+  task automatic set_model(input bit mismatched, input real bleed, input int pedestal_plus_one, input real discard_delay_ns);
+    for (int k = 0; k < 12; k++)
+      element_current[k] = nominal_na[k] * 1.0e-9 * (mismatched ? mismatch[k] : 1.0);
+    bleed_current = bleed;
+    for (int m = 0; m < 22; m++) extra_delay_ns[m] = 0.0;
+    extra_delay_ns[0] = discard_delay_ns;
+    // one extra half clock on the first pedestals sets the fraction of their average
+    for (int m = 1; m <= pedestal_plus_one; m++) extra_delay_ns[m] = HALF_NS;
+    pedestal_shift = pedestal_plus_one / 8.0;
+  endtask
+
+  int  saved_weight_fx [12];
+  int  saved_pedestal_sum;
+  bit  finished, all_ones, same;
+  logic [11:0] sel_before;
+
+  initial begin
+    set_model(1'b1, 12.0e-9, 7, 4000.0);
+
+    // reset
+    clocks(3);
+    count_unknown("reset asserted");
+    check("reset: switch outputs at rest", idle_outputs() && err === 1'b0);
+    rst_n = 1'b1;
+    clocks(5);
+    count_unknown("after reset");
+    check("reset: idle outputs after release", idle_outputs() && err === 1'b0);
+    read_all_ones(all_ones);
+    check("reset: rsel 0 to 13 read all ones", all_ones);
+    rsel = 4'd14;
+    #1 check("reset: rsel 14 reads zero", rdata === 14'd0);
+    rsel = 4'd15;
+    #1 check("reset: rsel 15 reads zero", rdata === 14'd0);
+    check("reset: no unknown output bit", reset_unknown == 0);
+
+    // writes and stim before any calibration
+    write_code(8'd100);
+    clocks(60);
+    check("uncalibrated: write keeps sel zero and busy low", sel === 12'd0 && busy === 1'b0);
+    stim = 1'b1;
+    clocks(3);
+    check("uncalibrated: stim does not reach the electrode", s_elec === 1'b0 && s_dump === 1'b1);
+    stim = 1'b0;
+    clocks(3);
+
+    // cal while stim is high
+    stim = 1'b1;
+    clocks(3);
+    cal = 1'b1;
+    clocks(4);
+    cal = 1'b0;
+    clocks(20);
+    check("cal during stim: ignored", busy === 1'b0 && cal_on === 1'b0);
+    stim = 1'b0;
+    clocks(20);
+    check("cal during stim: not started after stim falls", busy === 1'b0 && cal_on === 1'b0);
+
+    // calibration with mismatched elements, pedestal fraction 7/8
+    calibrate(finished);
+    check("calibration A: completes without err", finished && err === 1'b0 && cal_on === 1'b0);
+    check_calibration("calibration A", 7);
+    check("calibration A: first pedestal differs, so the discard is seen", expected_count[0] != expected_count[1]);
+    check("calibration A: weights within one count of 16 I/Irst", weights_near_model());
+    $display("  bleed weight %0.3f counts, model %0.3f", bleed_fx / 8.0, 16.0 * bleed_current / I_RESTORE);
+    check("calibration A: pedestal difference gives the bleed alone (counts from the window start)",
+          bleed_fx / 8.0 > 16.0 * bleed_current / I_RESTORE - 1.0 && bleed_fx / 8.0 < 16.0 * bleed_current / I_RESTORE + 1.0);
+    check("calibration A: held code searched after calibration", sel === reference_search(100));
+    for (int k = 0; k < 12; k++) saved_weight_fx[k] = weight_fx[k];
+    saved_pedestal_sum = pedestal_sum;
+
+    sweep_codes("calibration A", 1'b1);
+
+    // steering
+    apply_code(8'd128);
+    stim = 1'b1;
+    #5 check("stim: reaches the electrode without a clock edge", s_elec === 1'b1 && s_dump === 1'b0);
+    stim = 1'b0;
+    #5 check("stim: released", s_elec === 1'b0 && s_dump === 1'b1);
+    apply_code(8'd0);
+    stim = 1'b1;
+    #5 check("stim: code 0 keeps the electrode off", s_elec === 1'b0 && s_dump === 1'b1 && sel === 12'd0);
+    stim = 1'b0;
+    clocks(2);
+
+    // write during stim
+    apply_code(8'd50);
+    stim = 1'b1;
+    clocks(5);
+    write_code(8'd200);
+    clocks(50);
+    check("wr during stim: held while stim is high", busy === 1'b0 && sel === reference_search(50) && s_elec === 1'b1);
+    stim = 1'b0;
+    clocks(6);
+    check("wr during stim: applied after stim falls", busy === 1'b1);
+    wait_idle(200, finished);
+    check("wr during stim: new set after the search", finished && sel === reference_search(200));
+
+    // stim raised during a search
+    write_code(8'd77);
+    check("stim during search: search under way", busy === 1'b1);
+    forbid_electrode();
+    stim = 1'b1;
+    wait_idle(200, finished);
+    clocks(30);
+    electrode_forbidden = 1'b0;
+    check("stim during search: ignored after the search ends", finished && electrode_violations == 0 && s_elec === 1'b0);
+    stim = 1'b0;
+    clocks(3);
+    stim = 1'b1;
+    #5 check("stim during search: a new stim reaches the electrode", s_elec === 1'b1 && sel === reference_search(77));
+    stim = 1'b0;
+    clocks(3);
+
+    // stim raised in the last clock of a search
+    fork
+      write_code(8'd90);
+      begin
+        @(posedge busy);
+        repeat (11 + ARM_CLOCKS) @(posedge clk);
+        #20 stim = 1'b1;
+        sel_before = {11'd0, busy};
+        forbid_electrode();
+      end
+    join
+    clocks(2);
+    check("stim in the last search clock: raised while busy, search ends next clock", sel_before[0] === 1'b1 && busy === 1'b0);
+    clocks(20);
+    electrode_forbidden = 1'b0;
+    check("stim in the last search clock: ignored until raised again", electrode_violations == 0 && s_elec === 1'b0);
+    stim = 1'b0;
+    clocks(3);
+    stim = 1'b1;
+    #5 check("stim in the last search clock: a new stim reaches the electrode", s_elec === 1'b1);
+    stim = 1'b0;
+    clocks(3);
+
+    // forced timeout
+    force_cmp_low = 1'b1;
+    calibrate(finished);
+    force_cmp_low = 1'b0;
+    read_back();
+    check("timeout: err set and calibration ended", finished && err === 1'b1 && cal_on === 1'b0);
+    check("timeout: raw count reads 8191", raw_count == 8191);
+    read_all_ones(all_ones);
+    check("timeout: rsel 0 to 13 read all ones", all_ones);
+    check("timeout: sel zero and switches at rest", idle_outputs());
+    apply_code(8'd200);
+    stim = 1'b1;
+    #5 check("timeout: stim does not reach the electrode", s_elec === 1'b0 && sel === 12'd0);
+    stim = 1'b0;
+    clocks(3);
+
+    // comparator already high when counting starts
+    threshold_offset = -0.010;
+    calibrate(finished);
+    threshold_offset = 0.030;
+    read_back();
+    check("cmp high at counting start: err set", finished && err === 1'b1 && measurements_seen == 1);
+    read_all_ones(all_ones);
+    check("cmp high at counting start: rsel 0 to 13 read all ones, sel zero", all_ones && idle_outputs());
+
+    // stim during the window of element 11, same model as calibration A
+    apply_code(8'd100);
+    fork
+      calibrate(finished);
+      begin
+        do @(posedge s_int); while (sel !== 12'h800);
+        #200 stim = 1'b1;
+        forbid_electrode();
+      end
+    join
+    clocks(50);
+    check("stim during element 11 window: never reaches the electrode", electrode_violations == 0 && s_elec === 1'b0);
+    electrode_forbidden = 1'b0;
+    read_back();
+    check("stim during element 11 window: calibration completes, err cleared", finished && err === 1'b0);
+    check("stim during element 11 window: weight 11 unchanged", weight_fx[11] == saved_weight_fx[11]);
+    same = 1'b1;
+    for (int k = 0; k < 12; k++) if (weight_fx[k] != saved_weight_fx[k]) same = 1'b0;
+    check("stim during element 11 window: every weight as in calibration A", same && pedestal_sum == saved_pedestal_sum);
+    stim = 1'b0;
+    clocks(3);
+    stim = 1'b1;
+    #5 check("stim during element 11 window: a new stim reaches the electrode", s_elec === 1'b1);
+    stim = 1'b0;
+    clocks(3);
+
+    // stim raised after cal but before the calibration starts
+    cal = 1'b1;
+    @(posedge clk);
+    #20 stim = 1'b1;
+    #5 check("stim just after cal: reaches the electrode before the calibration starts", s_elec === 1'b1);
+    clocks(4);
+    cal = 1'b0;
+    check("stim just after cal: calibration started anyway", busy === 1'b1 && cal_on === 1'b1);
+    forbid_electrode();
+    wait_idle(20000, finished);
+    clocks(20);
+    electrode_forbidden = 1'b0;
+    check("stim just after cal: calibration completes", finished && err === 1'b0);
+    check("stim just after cal: electrode stays off after the calibration", electrode_violations == 0 && s_elec === 1'b0);
+    stim = 1'b0;
+    clocks(3);
+
+    // nominal elements, pedestal fraction 1/8, no discard offset
+    set_model(1'b0, 12.0e-9, 1, 0.0);
+    calibrate(finished);
+    check("calibration B: completes without err", finished && err === 1'b0);
+    check_calibration("calibration B", 1);
+    check("calibration B: weights within one count of 16 I/Irst", weights_near_model());
+    sweep_codes("calibration B", 1'b1);
+
+    // large bleed, element 3 dead so that its weight is zero
+    set_model(1'b1, 60.0e-9, 0, 0.0);
+    element_current[3] = 0.0;
+    calibrate(finished);
+    check("large bleed: completes without err", finished && err === 1'b0);
+    check_calibration("large bleed", 0);
+    $display("  bleed weight %0.3f counts, half of element 0 %0.3f, dead element %0.3f",
+             bleed_fx / 8.0, weight_fx[0] / 16.0, weight_fx[3] / 8.0);
+    apply_code(8'd1);
+    check("large bleed: code 1 target clamps at zero, only the zero weight selected",
+          weight_fx[3] == 0 && sel === 12'h008 && reference_search(1) == 12'h008);
+    apply_code(8'd0);
+    stim = 1'b1;
+    #5 check("large bleed: code 0 selects nothing and s_elec stays 0", sel === 12'd0 && s_elec === 1'b0);
+    stim = 1'b0;
+    clocks(3);
+    apply_code(8'd255);
+    check("large bleed: full scale selects elements", sel !== 12'd0 && sel === reference_search(255));
+    sweep_codes("large bleed", 1'b0);
+
+    $display("failures = %0d", failed);
+    $display("reset_unknown = %0d", reset_unknown);
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+
+  initial begin
+    #50ms;
+    $display("FAIL testbench time-out");
+    $display("%0d passed, %0d failed", passed, failed + 1);
+    $finish;
+  end
+
+endmodule
