@@ -14,15 +14,21 @@ xmref5 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.
 xmn1 pcore ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpcore pcore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* element gate, 1 uA into a diode of 160 element units (6.25 nA a unit)
-* the current gives ng a 0.3 us time constant on about 9 pF of element gates,
-* so the kick of an element's drain switch settles well within the arm time
+* element gate, 2 uA into a diode of 320 element units (6.25 nA a unit)
+* ng is made stiff because two kicks land on it. An element's drain switch kicks it at
+* every arm, and the dip of X at every window start couples in through the large
+* elements' gate-drain capacitance (they read 0.3 % low at ff_hot with 1 uA)
 xmpng1 ng pcore vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpng2 ng pcore vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpng3 ng pcore vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpng4 ng pcore vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpng5 ng pcore vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmng ng ng vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=24.65 as=24.65 pd=180.8 ps=180.8
+xmpng6 ng pcore vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpng7 ng pcore vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpng8 ng pcore vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpng9 ng pcore vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpng10 ng pcore vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmng ng ng vss vss sky130_fd_pr__nfet_01v8 w=320 l=1 nf=32 ad=49.3 as=49.3 pd=361.6 ps=361.6
 
 * vx_ref, lvt diode at 100 nA (two units in series)
 xmpvx1 vx_ref pcore pvx vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

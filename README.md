@@ -73,13 +73,13 @@ mismatch seeds at each corner, and its figure is the worst of them.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| main_tt, main_all: code 128 pulse into the electrode | 0.5 LSB | 0.139 | 0.080 | 0.175 | met |
-| levels: worst of 16 codes | 0.5 LSB | 0.258 | 0.281 | 0.537 | open at ff_hot |
-| elem8_err: element 7, measured against dc | 5 nA | 0.38 | 1.19 | 0.53 | met |
+| main_tt, main_all: code 128 pulse into the electrode | 0.5 LSB | 0.139 | 0.029 | 0.217 | met |
+| levels: worst of 16 codes | 0.5 LSB | 0.208 | 0.297 | 0.457 | met |
+| elem8_err: element 7, measured against dc | 5 nA | 0.43 | 0.85 | 0.99 | met |
 | zout: smallest output impedance at 6 uA, 0.8 to 3.0 V | 1 GOhm | 2.14 | 1.67 | 1.80 | met |
-| pulse: 100 us full-scale charge against dc | 0.5 LSB | 0.012 | 0.013 | 0.013 | met |
+| pulse: 100 us full-scale charge against dc | 0.5 LSB | 0.012 | 0.013 | 0.012 | met |
 | loop: worst phase margin, bleed alone to all on | 45 deg | 68.5 | 69.9 | 66.2 | met |
-| idd: vdd plus vddh at full scale | 8 uA | 3.08 | | | met, logic leakage not included |
+| idd: vdd plus vddh at full scale | 8 uA | 4.10 | | | met, logic leakage not included |
 | calibration time (system bench, printed) | 1000 us | 781 | 790 | 773 | the row comes with the model |
 
 The open rows, cells and faults are listed with their reasons in `signoff/pending`, which CI
