@@ -9,6 +9,7 @@ measured weights were several LSB off. The same kick came from X collapsing to g
 cascode was muted.
 
 Two changes fix it. The ng diode carries 1 uA in 160 units, which brings the time constant
-to about 0.3 us (later 2 uA in 320 units, see the note on the large elements). While muted, elmis_sink hands the element current to a copy of the cascode on
-vddh, so X stays at 0.5 V through the restore. The ``pulse`` bench, which switches a full-scale
+to about 0.3 us (it was later doubled to 2 uA in 320 units, see the note on the large
+elements). While muted, elmis_sink hands the element current to a copy of the cascode on vddh,
+so X stays at 0.5 V through the restore. The ``pulse`` bench, which switches a full-scale
 set in and out, reads a charge error of 0.012 LSB at every corner (``make signoff``).

@@ -49,8 +49,8 @@ Attempts:
 1. The mute pull-down was delayed by two inverters. It took 0.15 ns off a window that read
    0.77 to 0.85 ns short with int held at 1.5 V, and was not kept.
 2. The ng diode was doubled to 2 uA in 320 units, which halves ng's time constant. The levels
-   row then reads 0.208, 0.297 and 0.457 LSB at tt, ss_cold and ff_hot in single-corner system
-   runs, and this change was kept. It costs 1 uA of vdd current.
+   row then reads 0.208, 0.297 and 0.457 LSB at tt, ss_cold and ff_hot (``make signoff``), and
+   this change was kept. It costs 1 uA of vdd current.
 
 The margin at ff_hot is thin. Arming node o near the window's own voltage instead of at vddh
 would remove the dip at its source.
