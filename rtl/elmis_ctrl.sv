@@ -98,7 +98,7 @@ module elmis_ctrl #(
   logic [7:0]                    code_reg, pending_code;
   logic                          code_nonzero;
   logic [11:0]                   sel_reg;
-  logic                          s_rst_reg, s_dump_reg, s_int_reg, mute_reg, cal_on_reg, err_reg;
+  logic                          s_rst_reg, s_int_reg, mute_reg, cal_on_reg, err_reg;
   logic [12:0]                   last_count;
   logic [15:0]                   pedestal_sum;
   logic signed [WEIGHT_BITS-1:0] bleed_weight;
@@ -152,7 +152,6 @@ module elmis_ctrl #(
       code_nonzero  <= 1'b0;
       sel_reg       <= '0;
       s_rst_reg     <= 1'b1;
-      s_dump_reg    <= 1'b1;
       s_int_reg     <= 1'b0;
       mute_reg      <= 1'b0;
       cal_on_reg    <= 1'b0;
@@ -219,7 +218,6 @@ module elmis_ctrl #(
 
         RELEASE: begin
           state      <= WINDOW;
-          s_dump_reg <= 1'b0;
           s_int_reg  <= 1'b1;
           half_count <= '0;
           timer      <= (step == 5'(STEP_BLEED)) ? TIMER_BITS'(BLEED_WINDOW_CLOCKS - 1)
@@ -245,7 +243,6 @@ module elmis_ctrl #(
             err_reg      <= 1'b1;
             sel_reg      <= '0;
             s_rst_reg    <= 1'b1;
-            s_dump_reg   <= 1'b1;
             s_int_reg    <= 1'b0;
             mute_reg     <= 1'b0;
             last_count   <= timed_out ? 13'h1fff : crossing_count;
@@ -255,7 +252,6 @@ module elmis_ctrl #(
           end else if (crossing) begin
             last_count <= crossing_count;
             s_rst_reg  <= 1'b1;
-            s_dump_reg <= 1'b1;
             s_int_reg  <= 1'b0;
             mute_reg   <= 1'b0;
 
@@ -337,7 +333,8 @@ module elmis_ctrl #(
   assign mute   = mute_reg;
   assign sel    = sel_reg;
   assign s_elec = stim & valid & code_nonzero & ~state_busy & ~blocked_at_edge & ~blocked_while_high;
-  assign s_dump = calibrating ? s_dump_reg : ~s_elec;
+  // during calibration node o sits on vrr or int, never on the dump node
+  assign s_dump = ~calibrating & ~s_elec;
 
   // read-back
   logic [13:0] pedestal_readback;

@@ -37,7 +37,4 @@ xs11 x sel11 d11 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2
 * always-on switch matches the drain of the bleed to that of an element
 xsb x vdd db vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire estimate of the x rail along the array, not a kit device
-cwx x vss 4f
-
 .ends elmis_dac

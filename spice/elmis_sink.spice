@@ -1,4 +1,4 @@
-.subckt elmis_sink x out int vx_ref ibp_amp s_elec_h s_int_h s_dump_h mute_h vddh vss
+.subckt elmis_sink x xs out int vrr vx_ref ibp_amp s_elec_h s_int_h s_dump_h mute_h pd_h vddh vss
 
 * cascode
 * compact: the mute step couples its gate-drain overlap (about 0.4 fF) into o.
@@ -12,8 +12,8 @@ xpb ibp_amp ibp_amp vddh vddh sky130_fd_pr__pfet_g5v0d10v5 L=4 W=1 nf=1 ad=0.29 
 xpt tail ibp_amp vddh vddh sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * input pair
-* small to keep the gate capacitance on x low
-xpx dx x tail tail sky130_fd_pr__pfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* small to keep the gate capacitance on x low. xs is x, sensed on its own port
+xpx dx xs tail tail sky130_fd_pr__pfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpr dr vx_ref tail tail sky130_fd_pr__pfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * mirrors to the output
@@ -38,6 +38,9 @@ xmip mute_b mute_h vddh vddh sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29
 xmin mute_b mute_h vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * each handover shares charge with the idle gate and dips amp by about 30 mV, restored in under 1 us
 xmute gate mute_h vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the mute_h edge couples into the cascode gate through xmute and xgatep; on a bare gate it lifted
+* the gate 0.17 V and the current spiked for 0.5 ns, a window 1.6 ns long at ss_cold
+xcgate gate vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xgaten amp mute_b gate vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgatep amp mute_h gate vddh sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgdumpn amp mute_h gdump vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -60,7 +63,10 @@ xintp o int_b int vddh sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.
 xelecn o s_elec_h out vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xelecp o elec_b out vddh sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire estimate of node o, not a kit device
-cwo o vss 2f
+* arming on vrr during calibration
+* s_int_h turns the arm off with the same edge polarity and driver that mute_h uses to end the
+* window, so the window length does not depend on two kinds of transition
+xarm o s_int_h arm vddh sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xarmen arm pd_h vrr vddh sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends elmis_sink

@@ -30,10 +30,11 @@ xlmute bmute mute_h mute_nc vdd vddh vss elmis_lshv
 xlcal bcal ref_en_h pd_h vdd vddh vss elmis_lshv
 
 * analog core
-xbias ibias ng vx_ref vr vt vcg ibp_amp ibn_cmp ref_en_h vdd vddh vss elmis_bias
+xbias ibias ng vx_ref vr vrr vt ibp_amp ibn_cmp ref_en_h vdd vddh vss elmis_bias
 xdac x ng bsel11 bsel10 bsel9 bsel8 bsel7 bsel6 bsel5 bsel4 bsel3 bsel2 bsel1 bsel0 vdd vss elmis_dac
-xsink x out int vx_ref ibp_amp s_elec_h s_int_h s_dump_h mute_h vddh vss elmis_sink
-xinteg irst int vr vcg s_rst_h vddh vss elmis_integ
+xsink x x out int vrr vx_ref ibp_amp s_elec_h s_int_h s_dump_h mute_h pd_h vddh vss elmis_sink
+* the restore device takes its gate from vdd, which puts the irst pin about 1 V above vdd
+xinteg irst int vr vdd s_rst_h vddh vss elmis_integ
 xcomp int vt ibn_cmp pd_h cmp vdd vddh vss elmis_comp
 
 * wire estimates

@@ -1,22 +1,55 @@
 elmis regulated cascode loop
 
+.include $ROOT/spice/elmis_bias.spice
+.include $ROOT/spice/elmis_dac.spice
+.include $ROOT/spice/elmis_sink.spice
+.include $ROOT/spice/elmis_integ.spice
+.include $ROOT/spice/elmis_comp.spice
+
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
 
-* bias from the 1 uA reference
+* bench references
 iref vdd ibias dc 1u
 rref vdd ibias 1g
 cref vdd ibias 1p
-xbias ibias ng vx_ref_bias vr vt vcg ibp_amp ibn_cmp 0 vdd vddh 0 elmis_bias
-xcomp ibn_cmp ibn_cmp 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+irst 0 irst 11.7n
+rrst irst 0 10t
+crst irst 0 2p
 
-* loop opened for ac in series with the reference
-vprobe vx_ref vx_ref_bias dc 0 ac 1
-
-* output path
+* blocks as in elmis_top, with the loop opened between x and the sense port xs
+xbias ibias ng vx_ref vr vrr vt ibp_amp ibn_cmp ref_en_h vdd vddh 0 elmis_bias
 xdac x ng sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 vdd 0 elmis_dac
-xsink x out vr vx_ref ibp_amp s_elec_h s_int_h s_dump_h mute_h vddh 0 elmis_sink
-vout out 0 1.65
+xsink x xs out int vrr vx_ref ibp_amp s_elec_h s_int_h s_dump_h mute_h pd_h vddh 0 elmis_sink
+xinteg irst int vr vdd s_rst_h vddh 0 elmis_integ
+xcomp int vt ibn_cmp pd_h cmp vdd vddh 0 elmis_comp
+ccmp cmp 0 2f
+
+* vinj drives the voltage run and iinj the current run
+vinj xs x dc 0 ac 1
+iinj 0 x dc 0 ac 0
+
+* wire estimates of elmis_top
+cwx x 0 4f
+cwint int 0 6f
+cwvr vr 0 5f
+cwvt vt 0 3f
+cwng ng 0 10f
+
+* electrode
+re out e2 10k
+ce e2 ecm 1n
+rep e2 ecm 10meg
+vecm ecm 0 1.65
+
+* out and int have no dc path that can carry the sink current, so each is held for the
+* operating point through an inductor that is open at every frequency of the ac runs.
+* int sits at 1.4 V, mid-way down a window, and the margin moves by under 1.5 deg
+* between 0.9 and 1.93 V
+lout out outhold 1t
+vouthold outhold 0 1.65
+lint int inthold 1t
+vinthold inthold 0 1.4
 
 * element selects
 vsel0 seld0 0 0
@@ -44,49 +77,102 @@ rsel9 seld9 sel9 50
 rsel10 seld10 sel10 50
 rsel11 seld11 sel11 50
 
-* steering, o on vddh
-* mute is held for 200 us in the arm transient
+* steering, o on vddh outside the ac runs
+* mute is held for 200 us in the arm transient. The reset stays open throughout, since
+* closed it would tie vr to the int hold
 vdump dumpd 0 {vddh}
-vint intd 0 0
+vsint sintd 0 0
 velec elecd 0 0
 vmute muted 0 dc 0 pulse(0 {vddh} 5u 1n 1n 200u 1)
+vreset resetd 0 0
+vrefen refend 0 0
+vpd pdd 0 {vddh}
 rdump dumpd s_dump_h 50
-rint intd s_int_h 50
+rsint sintd s_int_h 50
 relec elecd s_elec_h 50
 rmute muted mute_h 50
+rreset resetd s_rst_h 50
+rrefen refend ref_en_h 50
+rpd pdd pd_h 50
 
 .control
 set num_threads=1
-save x vx_ref vdd
+save x xs vinj#branch vdd vddh
 op
 let vdd_level = v(vdd)
 set vdd_on = "$&vdd_level"
+let vddh_level = v(vddh)
+set vddh_on = "$&vddh_level"
 
 setplot const
-let pm = vector(3)
+let pm = vector(6)
+let found = vector(6)
+* gain_db covers the electrode cases only. During a window int has no dc path, so with o
+* on int the loop gain falls below about 2 kHz (8 dB at 10 Hz), far slower than the window
 let gain = vector(3)
-let found = vector(3)
 let xmin = 1e9
 let xmax = -1e9
 let x_tries = 0
 let x_found = 0
 
-* loop gain with the bleed alone, at code 128 (elements 11, 5, 4) and with all on
-foreach case 0 1 2
-  if $case = 1
-    alter vsel11 dc = $vdd_on
-    alter vsel5 dc = $vdd_on
-    alter vsel4 dc = $vdd_on
+* o on the electrode, then on int with the comparator and vt on as in calibration
+foreach steer 0 1
+  if $steer = 0
+    set where = elec
+    alter vdump dc = 0
+    alter velec dc = $vddh_on
+  else
+    set where = int
+    alter velec dc = 0
+    alter vsint dc = $vddh_on
+    alter vrefen dc = $vddh_on
+    alter vpd dc = 0
   end
-  if $case = 2
-    foreach k 0 1 2 3 6 7 8 9 10
-      alter vsel$k dc = $vdd_on
+
+* bleed alone, code 128 (elements 11, 5 and 4), all elements on
+  foreach code 0 1 2
+    if $code = 0
+      set level = bleed
+      foreach k 0 1 2 3 4 5 6 7 8 9 10 11
+        alter vsel$k dc = 0
+      end
     end
-  end
-  ac dec 50 10 1g
+    if $code = 1
+      set level = mid
+      foreach k 11 5 4
+        alter vsel$k dc = $vdd_on
+      end
+    end
+    if $code = 2
+      set level = all
+      foreach k 0 1 2 3 6 7 8 9 10
+        alter vsel$k dc = $vdd_on
+      end
+    end
+    let index = 3*$steer + $code
+    set case = "$&index"
+    set label = {$where}_{$level}
+
+    ac dec 50 10 1g
+    set vrun = $curplot
+    alter vinj acmag = 0
+    alter iinj acmag = 1
+    ac dec 50 10 1g
+    alter vinj acmag = 1
+    alter iinj acmag = 0
 .include $ROOT/tb/measure/loop_gain.sp
+  end
 end
 .include $ROOT/tb/measure/margins.sp
+
+* back to o on vddh, with the holds made short, since a 1 TH inductor stalls the
+* transient at the mute edge
+alter lout = 1n
+alter lint = 1n
+alter vsint dc = 0
+alter vrefen dc = 0
+alter vpd dc = $vddh_on
+alter vdump dc = $vddh_on
 
 * x with all elements on
 op

@@ -1,6 +1,12 @@
 elmis full-scale pulse into the electrode
 
 .include $ROOT/spice/elmis_top.spice
+.include $ROOT/spice/elmis_bias.spice
+.include $ROOT/spice/elmis_dac.spice
+.include $ROOT/spice/elmis_sink.spice
+.include $ROOT/spice/elmis_integ.spice
+.include $ROOT/spice/elmis_comp.spice
+.include $ROOT/spice/elmis_lshv.spice
 
 xtop ibias irst out s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 rst dump int elec mute calon cmp vdd vddh 0 elmis_top
 

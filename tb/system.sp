@@ -20,6 +20,9 @@ vddh vddh 0 {vddh}
 
 .include $ROOT/tb/ctrl.inc
 
+* the logic's input on cmp
+xcmpload cmp 0 0 vdd vdd cmp_nc sky130_fd_sc_hd__buf_2
+
 * out on a 1.65 V bench node for the levels, on the electrode for the pulse
 sdc out nodedc ctldc 0 bench_switch
 sel out nodeel ctlel 0 bench_switch
@@ -34,7 +37,8 @@ rep e2 ecm 10meg
 vecm ecm 0 1.65
 
 * klu is about 15 % faster here, and this deck runs no .noise
-.option klu
+* the weights need the charge on int to 1e-4, which reltol=1e-3 does not give
+.option klu method=gear reltol=1e-5
 
 .control
 set num_threads=1
@@ -46,6 +50,9 @@ tran 50n 2.54m
 .include $ROOT/tb/measure/word.sp
 
 * calibration time
+let t_cal = 2u
+let t_cal_settled = 3u
+let t_read = 1.005m
 .include $ROOT/tb/measure/cal_time.sp
 set err_name = err_first
 .include $ROOT/tb/measure/cal_error.sp

@@ -1,5 +1,9 @@
 elmis output impedance at 6 uA
 
+.include $ROOT/spice/elmis_bias.spice
+.include $ROOT/spice/elmis_dac.spice
+.include $ROOT/spice/elmis_sink.spice
+
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
 
@@ -7,12 +11,12 @@ vddh vddh 0 {vddh}
 iref vdd ibias dc 1u
 rref vdd ibias 1g
 cref vdd ibias 1p
-xbias ibias ng vx_ref vr vt vcg ibp_amp ibn_cmp 0 vdd vddh 0 elmis_bias
+xbias ibias ng vx_ref vr vrr vt ibp_amp ibn_cmp 0 vdd vddh 0 elmis_bias
 xcomp ibn_cmp ibn_cmp 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output path
 xdac x ng sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 vdd 0 elmis_dac
-xsink x out vr vx_ref ibp_amp s_elec_h s_int_h s_dump_h mute_h vddh 0 elmis_sink
+xsink x x out vr vrr vx_ref ibp_amp s_elec_h s_int_h s_dump_h mute_h pd_h vddh 0 elmis_sink
 vout out 0 1.65
 
 * elements 11, 10, 9, 8, 4 and 3 with the bleed, 6.00 uA nominal
@@ -36,6 +40,8 @@ rdump 0 s_dump_h 50
 rint 0 s_int_h 50
 relec steerd s_elec_h 50
 rmute 0 mute_h 50
+* arm switch off, as outside calibration
+rpd steerd pd_h 50
 
 * a 10 GOhm output moves the current by 1 pA in a 10 mV step
 .options reltol=1e-7 abstol=1e-16 vntol=1e-9

@@ -1,48 +1,49 @@
-* dc current of an element through the sink, from vddh at the end of its arm,
-* against the arm of the last 8-clock pedestal (measurement 8)
-meas tran t_ped when v(l_s_rst)=0.9 fall=9 from=2.5u
-let t_from = t_ped - 1.1u
-let t_to = t_ped - 0.1u
-meas tran i_ped avg i(vddh) from=$&t_from to=$&t_to
-let ped_read = 1.005m + 12*0.5u + 0.4u
+* one count is a half clock of the restore current, irst/16 of element current
+let count_na = irst*1e9/16
+let ped_read = t_read + 12*0.5u + 0.4u
 meas tran ped_sum find word at=$&ped_read
 echo "pedestal_sum = $&ped_sum"
 
-* clear each pass, because a failed measure keeps the value of the pass before
-compose elements values 0 1 7 11
+* stored weights of every element and the bleed, and their sum against full scale
+let weights = vector(12)
+let weights_found = 0
+let weights_total = 0
+let k = 0
+repeat 12
+  unlet weight
+  let t_w = t_read + k*0.5u + 0.4u
+  meas tran weight find word at=$&t_w
+  let weights[k] = weight
+  let weights_total = weights_total + weight
+  let weights_found = weights_found + 1 + 0*weight
+  echo "weight_$&k = $&weight"
+  let k = k + 1
+end
+unlet bleed_weight
+let t_w = t_read + 13*0.5u + 0.4u
+meas tran bleed_weight find word at=$&t_w
+echo "bleed_weight = $&bleed_weight"
+
+* the search reaches full scale only while the weights and the bleed add up to 255 LSB or more
+let weight_sum_lsb = (weights_total + bleed_weight)/32/(weights_found eq 12)
+echo "weight_sum_lsb = $&weight_sum_lsb"
+let ratio = weights[1]/(2*weights[0])/(weights_found eq 12)
+echo "w1_over_2w0 = $&ratio"
+
+* elements 7 and 11 against their dc currents into out
+unlet err_na err11_na err7_raw err11_raw
 let e = 0
-repeat 4
-  unlet t_arm t_from t_to i_arm i_dc t_read weight i_meas difference
-  let k = elements[e]
-  let edge = k + 11
-  meas tran t_arm when v(l_s_rst)=0.9 fall=$&edge from=2.5u
-  let t_from = t_arm - 1.1u
-  let t_to = t_arm - 0.1u
-  meas tran i_arm avg i(vddh) from=$&t_from to=$&t_to
-  let i_dc = (i_ped - i_arm)*1e9
-  let t_read = 1.005m + k*0.5u + 0.4u
-  meas tran weight find word at=$&t_read
-  let i_meas = weight*count_na
-  let difference = abs(i_meas - i_dc)
-  let k_int = k
-  echo "dc_na_$&k_int = $&i_dc"
-  echo "measured_na_$&k_int = $&i_meas"
-  echo "weight_$&k_int = $&weight"
-  if k = 0
-    let w0 = weight
-  end
-  if k = 1
-    let w1 = weight
-  end
+repeat $&dc_count
+  let k = dc_elements[e]
   if k = 7
-    let err7 = difference
+    let err7_raw = abs(weights[7]*count_na - dc_net[e])
   end
   if k = 11
-    let err11 = difference
+    let err11_raw = abs(weights[11]*count_na - dc_net[e])
   end
   let e = e + 1
 end
-let ratio = w1/(2*w0)
-echo "w1_over_2w0 = $&ratio"
-echo "err11_na = $&err11"
-echo "err_na = $&err7"
+let err_na = err7_raw/(weights_found eq 12)/(dc_found eq dc_count)
+let err11_na = err11_raw/(weights_found eq 12)/(dc_found eq dc_count)
+echo "err11_na = $&err11_na"
+echo "err_na = $&err_na"

@@ -74,6 +74,7 @@ let t_busy = -1
 let t_cal_on = -2
 let t_release = -1
 let t_dump = -1
+let t_dump_back = -1
 let t_window = -1
 let t_mute = -1
 let t_cal_off = 1
@@ -94,6 +95,7 @@ meas tran t_busy when v(busy)=0.9 rise=1
 meas tran t_cal_on when v(cal_on)=0.9 rise=1
 meas tran t_release when v(s_rst)=0.9 fall=1
 meas tran t_dump when v(s_dump)=0.9 fall=1
+meas tran t_dump_back when v(s_dump)=0.9 rise=1 from=$&t_cal_on
 meas tran t_window when v(s_int)=0.9 rise=1
 meas tran t_mute when v(mute)=0.9 rise=1
 meas tran t_cal_off when v(cal_on)=0.9 fall=1
@@ -101,13 +103,16 @@ meas tran t_idle when v(busy)=0.9 fall=1
 let busy_delay_ns = (t_busy - 2e-6)/1n
 let release_clocks = (t_release - t_busy)/100n
 let window_delay_ns = (t_window - t_release)/1n
-let dump_skew_ns = (t_dump - t_window)/1n
+* node o leaves the dump node as the calibration starts and returns as it ends
+let dump_skew_ns = (t_dump - t_cal_on)/1n
+let dump_back_ns = (t_dump_back - t_cal_off)/1n
 let window_ns = (t_mute - t_window)/1n
 let calibration_us = (t_cal_off - t_busy)/1u
 echo busy_delay_ns = $&busy_delay_ns
 echo release_clocks = $&release_clocks
 echo window_delay_ns = $&window_delay_ns
 echo dump_skew_ns = $&dump_skew_ns
+echo dump_back_ns = $&dump_back_ns
 echo window_ns = $&window_ns
 echo calibration_us = $&calibration_us
 if t_busy = t_cal_on
@@ -123,8 +128,12 @@ if abs(release_clocks - 140) > 0.05
   echo FAIL reset release
   let fails = fails + 1
 end
-if abs(window_delay_ns - 100) > 2 or abs(dump_skew_ns) > 2
+if abs(window_delay_ns - 100) > 2
   echo FAIL window start
+  let fails = fails + 1
+end
+if abs(dump_skew_ns) > 2 or abs(dump_back_ns) > 2
+  echo FAIL s_dump during calibration
   let fails = fails + 1
 end
 if abs(window_ns - 800) > 2

@@ -136,10 +136,16 @@ module elmis_ctrl_tb;
   always @(negedge s_int) if (busy) begin
     previous_end = $realtime;
     #1;
-    if (s_rst !== 1'b1 || s_dump !== 1'b1 || mute !== 1'b0) begin
+    if (s_rst !== 1'b1 || s_dump !== ~cal_on || mute !== 1'b0) begin
       sequence_errors++;
       $display("  measurement %0d switches wrong at its end", measurement);
     end
+  end
+
+  // node o stays on vrr or int, off the dump node, for the whole calibration
+  always @(s_dump or cal_on) #0.1 if (cal_on && s_dump !== 1'b0) begin
+    sequence_errors++;
+    $display("  s_dump high during calibration at %0.1f ns", $realtime);
   end
 
   // electrode watch

@@ -15,6 +15,9 @@ verr l_err 0 pwl(0 0 1m 0 1.001m {err_level})
 
 .control
 set err_name = err_level_end
+let t_cal = 2u
+let t_cal_settled = 3u
+let t_read = 1.005m
 
 echo "case early"
 tran 1u 1.1m
