@@ -77,8 +77,8 @@ First review
      - No run covered low vdd with high vddh, nor the opposite crossing.
      - serious
      - Crossing runs before the corners are closed.
-     - still to come with the corner closure: the ``lshv``, ``comp`` and ``elem8`` benches at
-       the crossings
+     - ``make crossings``: the bias, comp, integ, lshv, loop, zout, pulse and idd benches at six
+       supply and passive crossings, recorded in ``doc/crossings.rst``
    * - 10
      - The eighth element is k = 7, while a row said element 8.
      - minor
@@ -132,3 +132,121 @@ Second review
      - The counter starts at the window start in every measurement, so the difference of two
        pedestals is the bleed alone.
      - logic test: the bleed weight equals the 16-clock pedestal less the average
+
+Review of the first circuit and of the revised plan
+---------------------------------------------------
+
+The first whole circuit was reviewed by reading it and by runs with mismatch seeds, at codes
+outside the 16, at the supply and passive crossings, and with a loop broken at the cascode
+gate. The revised plan was then read again with short runs at ss 0 C and ff 70 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - With mismatch seeds the levels read 0.51 and 0.56 LSB at ff_hot, and the large
+       elements' weights read 0.2 to 0.34 % low: o fell 1.4 to 1.7 V at each window start and
+       the window was about 0.8 ns short.
+     - serious
+     - o is armed on vrr. The window opens and closes on rising edges of elmis_lshv outputs
+       (s_int_h and mute_h), and a 40 fF capacitor on the cascode gate holds the mute edge's
+       lift. vr follows vdd, so int stays above 1.4 V.
+     - row ``gain_err`` (``elem8.gain_err_pct``, 3 seeds, every corner, still pending with its
+       best figure); row ``levels_mismatch`` (``system.level_err_lsb``, 3 seeds)
+   * - 17
+     - The loop bench put a source in series with vx_ref, which opens nothing, and took
+       H/(1-H), which holds only for identical paths. It also left out the 4 fF on X.
+     - serious
+     - The loop is broken at the amplifier's sense port xs (elmis_top ties it to X) by
+       Middlebrook's double injection, with elmis_top's loads on X and o, o on the electrode
+       and on int.
+     - row ``loop``; ``tests/measure/loop_gain.sp`` with an asymmetric loop on which H/(1-H)
+       misses the margin
+   * - 18
+     - Charge and impedance were taken as absolute values, so a pulse of the wrong polarity
+       and a negative output resistance passed.
+     - serious
+     - Sunk charge counts positive and a sourced pulse or level leaves the figure without a
+       number. Any dI/dV at or below zero in the zout sweep leaves ``min_gohm`` without a
+       number.
+     - ``tests/measure/charge_error.sp``, ``stim_error.sp`` and ``impedance.sp`` (sourced
+       pulse, sourced level, negative and falling slopes must fail)
+   * - 19
+     - cmp drove an ideal adc_bridge with no load in the system and elem8 benches.
+     - minor
+     - cmp is loaded with a sky130_fd_sc_hd__buf_2 input in both benches.
+     - ``system`` and ``elem8`` benches
+   * - 20
+     - stim raised 200 to 350 ns after wr is cut after 40 to 190 ns with no flag.
+     - serious
+     - Comes with the logic repairs.
+     - the logic bench around the model (not built yet)
+   * - 21
+     - A cal raised during a search or its settling is dropped.
+     - serious
+     - Comes with the logic repairs.
+     - the logic bench around the model (not built yet)
+   * - 22
+     - Synchronisers on the free-running clock and the tree that balances them draw about
+       13 uA at 10 MHz.
+     - serious
+     - Comes with the logic repairs.
+     - the ``idd`` bench with the synthesised logic, and the logic bench (not built yet)
+   * - 23
+     - code is taken 2 to 3 clocks after wr rises.
+     - serious
+     - Comes with the logic repairs.
+     - the logic bench around the model (not built yet)
+   * - 24
+     - The logic test passes with the timeout halved, the clock gate forced on, and weights
+       zero-extended.
+     - serious
+     - Comes with the logic repairs.
+     - the logic bench around the model (not built yet)
+   * - 25
+     - Arming o on vdd misses the window start by up to 0.48 V, with a sign that flips between
+       corners.
+     - serious
+     - o is armed on vrr, a second follower on vr's gate bias with a 6.4 uA pull-up that is
+       on during calibration only.
+     - ``elem8`` bench, ``o_minus_int_mv`` (within 50 mV at every corner)
+   * - 26
+     - Opening the window on the unmute edge dipped X by 33 to 36 mV.
+     - serious
+     - The window opens on s_int_h, 4 us after the unmute, and the mute edge no longer lifts
+       the cascode gate.
+     - row ``gain_err``
+   * - 27
+     - Opposite transitions of one elmis_lshv differ by 0.19 to 0.29 ns.
+     - serious
+     - Both window edges are rising outputs of elmis_lshv launched on the rising clock edge.
+     - ``elem8`` bench, ``window_err_ns`` (within 0.1 ns at every corner)
+   * - 28
+     - A wr captured 150 ns before stim refuses the pulse while busy stays low.
+     - serious
+     - Comes with the logic repairs.
+     - the logic bench around the model (not built yet)
+   * - 29
+     - With mismatch the worst-case sum of the level budget passes 0.5 LSB.
+     - minor (in part wrong)
+     - The measurement's gain gets its own row; a Monte Carlo of the calibration shows the
+       worst case does not occur.
+     - rows ``gain_err`` and ``levels_mismatch``; the yield rows come with the model
+   * - 30
+     - LVS merges parallel fingers, and a 2 um finger carries 12 % less a unit than a 10 um
+       one.
+     - serious
+     - Every drawn device keeps its schematic's finger width (element 9 drawn at 9.63 um a
+       finger for 9.625 um, the generator's 10 nm grid).
+     - ``elem8`` bench on the extracted array, ``weight_sum_lsb`` against 255 LSB
+   * - 31
+     - At ff_hot int fell to about 0.82 V in element 11's window.
+     - minor
+     - vr follows vdd through a thin lvt pfet diode and rises to 2.5 V at ff_hot.
+     - ``elem8`` bench, ``int_min_v``; row ``gain_err`` at ff_hot

@@ -54,3 +54,6 @@ Attempts:
 
 The margin at ff_hot is thin. Arming node o near the window's own voltage instead of at vddh
 would remove the dip at its source.
+
+Node o is now armed on vrr, and the large elements' weights are followed further in the note on
+the gain of the element measurement.
