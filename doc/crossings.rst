@@ -100,12 +100,12 @@ reads ``failed``, and a figure printed without a number reads ``no value``.
    * - bias
      - ``vx_ref_mv``
      - none
-     - 537.3
-     - 537.3
-     - 456.8
-     - 459.2
-     - 502
-     - 502
+     - 538.7
+     - 538.7
+     - 457.3
+     - 458.5
+     - 502.4
+     - 502.4
    * - comp
      - ``offset_mv``
      - none
@@ -136,45 +136,45 @@ reads ``failed``, and a figure printed without a number reads ``no value``.
    * - loop
      - ``pm_deg``
      - at least 45
-     - 63.53
-     - 57.53
-     - 59.62
-     - 59.98
-     - 64.79
-     - 59.04
+     - 63.1
+     - 57.02
+     - 59.06
+     - 59.23
+     - 64.21
+     - 58.39
    * - zout
      - ``min_gohm``
      - at least 1
-     - 1.252
-     - 1.731
-     - 1.686
-     - 1.712
-     - 2.132
-     - 2.133
+     - 1.229
+     - 1.689
+     - 1.692
+     - 1.708
+     - 2.129
+     - 2.13
    * - pulse
      - ``q_err_lsb``
      - at most 0.5
-     - 0.03782
-     - 0.02632
-     - 0.02744
-     - 0.02846
-     - 0.03111
-     - 0.03004
+     - 0.03773
+     - 0.02628
+     - 0.02709
+     - 0.02765
+     - 0.03064
+     - 0.0297
    * - idd
      - ``supply_ua``
      - at most 8
-     - 3.76
-     - 3.738
-     - 3.874
-     - 4.003
-     - 3.882
-     - 3.882
+     - 3.8
+     - 3.778
+     - 3.847
+     - 3.902
+     - 3.852
+     - 3.852
 
 Rows as signoff printed them, each at its worst crossing:
 
-- row loop, met on the schematic: 57.5298 deg (at least 45) at ss_low; 6 values from 57.53 to 64.786
-- row zout, met on the schematic: 1.25198 GOhm (at least 1) at ss_vddh_high; 6 values from 1.252 to 2.133
-- row pulse, met on the schematic: 0.0378205 LSB (at most 0.5) at ss_vddh_high; 6 values from 0.026325 to 0.03782
-- row idd, met on the schematic: 4.003 uA (at most 8) at ff_vddh_low; 6 values from 3.7385 to 4.003
+- row loop, met on the schematic: 57.0209 deg (at least 45) at ss_low; 6 values from 57.021 to 64.212
+- row zout, met on the schematic: 1.22945 GOhm (at least 1) at ss_vddh_high; 6 values from 1.2294 to 2.1302
+- row pulse, met on the schematic: 0.037735 LSB (at most 0.5) at ss_vddh_high; 6 values from 0.026282 to 0.037735
+- row idd, met on the schematic: 3.90175 uA (at most 8) at ff_vddh_low; 6 values from 3.778 to 3.9017
 
 .. end of the part written by tb/crossings.tcl

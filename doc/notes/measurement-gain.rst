@@ -58,7 +58,8 @@ Attempts
    source could not drive it there. It was not kept.
 3. vr on a thin lvt pfet diode below vdd and the restore device's gate on vdd, which leaves
    the irst pin about 0.3 to 0.6 V below vddh: 0.122 % at ss_cold (element 8) and 0.099 % at
-   ff_hot (element 11). This is the circuit as built.
+   ff_hot (element 11). This is the circuit as built. With the drawn blocks extracted and three
+   seeds, ``bash .ci/run`` gives 0.087, 0.127 and 0.090 % at tt, ss_cold and ff_hot.
 
 Scratch variants on attempt 2 at ss_cold, not kept: the compensation MIM at 7 um (element 11
 at -0.012 %, element 8 at 0.080 %), the vrr pull-up at 48 units with a 45 um follower (0.074
