@@ -2,17 +2,51 @@ CONFIG := signoff/elmis.toml
 CORNER ?= tt
 BENCHES := system elem8 pulse idd loop zout bias comp integ lshv
 
-.PHONY: all rtl stimulus layout layout-png crossings test test-logic test-cosim test-measure signoff pending clean $(BENCHES)
+# every Icarus compile of elmis_ctrl; the kit's functional model stands for its clock gate
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+RTL_SOURCES := rtl/elmis_ctrl.sv
+RTL_FLAGS := -g2012 -DFUNCTIONAL -DUNIT_DELAY= -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
+MODEL_SOURCES := model/elmis_model.sv
 
-all: rtl stimulus layout
+.PHONY: all rtl stimulus layout layout-png crossings test test-logic test-cosim test-measure test-model test-flow netlist logic-bench model signoff pending clean $(BENCHES)
+
+all: rtl stimulus layout model logic-bench
 
 rtl: build/rtl/elmis_ctrl.vvp
 
-build/rtl/elmis_ctrl.vvp: rtl/elmis_ctrl_cosim.sv rtl/elmis_ctrl.sv
+build/rtl/elmis_ctrl.vvp: rtl/elmis_ctrl_cosim.sv $(RTL_SOURCES)
 	mkdir -p build/rtl
-	iverilog -g2012 -s elmis_ctrl_cosim -o $@ rtl/elmis_ctrl_cosim.sv rtl/elmis_ctrl.sv
+	iverilog $(RTL_FLAGS) -s elmis_ctrl_cosim -o $@ rtl/elmis_ctrl_cosim.sv $(RTL_SOURCES)
+
+# what the logic bench runs
+logic-bench: build/logic/logic_tb.vvp build/logic/reset_tb.vvp
+
+build/logic/logic_tb.vvp: tb/logic_tb.sv $(MODEL_SOURCES) $(RTL_SOURCES)
+	mkdir -p build/logic
+	iverilog $(RTL_FLAGS) -Wall -s logic_tb -o $@ tb/logic_tb.sv $(MODEL_SOURCES) $(RTL_SOURCES)
+
+build/logic/reset_tb.vvp: tb/reset_tb.sv $(RTL_SOURCES)
+	mkdir -p build/logic
+	iverilog $(RTL_FLAGS) -Wall -s reset_tb -o $@ tb/reset_tb.sv $(RTL_SOURCES)
+
+build/rtl/elmis_ctrl_tb.vvp: tests/logic/elmis_ctrl_tb.sv $(RTL_SOURCES)
+	mkdir -p build/rtl
+	iverilog $(RTL_FLAGS) -Wall -s elmis_ctrl_tb -o $@ tests/logic/elmis_ctrl_tb.sv $(RTL_SOURCES)
+
+# the real-number model's testbench, which the model and agree benches run
+model: build/model/elmis_model_tb.vvp
+
+build/model/elmis_model_tb.vvp: model/elmis_model_tb.sv $(MODEL_SOURCES) $(RTL_SOURCES)
+	mkdir -p build/model
+	iverilog $(RTL_FLAGS) -Wall -s elmis_model_tb -o $@ model/elmis_model_tb.sv $(MODEL_SOURCES) $(RTL_SOURCES)
 
 stimulus: tb/system_stim.inc
+
+# the stock flow's synthesis of elmis_ctrl as kit cells in SPICE
+netlist: build/flow/elmis_ctrl.spice
+
+build/flow/elmis_ctrl.spice: $(RTL_SOURCES) flow/netlist.tcl flow/orfs.tcl flow/elmis_ctrl/config.mk flow/elmis_ctrl/constraint.sdc
+	tclsh flow/netlist.tcl $@
 
 tb/system_stim.inc: tb/system_stim.tcl
 	tclsh tb/system_stim.tcl
@@ -33,9 +67,9 @@ layout-png: $(DRAWN:%=doc/%.png)
 $(DRAWN:%=doc/%.png): doc/%.png: build/layout/%.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
-test: test-logic test-cosim test-measure
+test: test-logic test-cosim test-measure test-model test-flow
 
-test-logic:
+test-logic: build/rtl/elmis_ctrl_tb.vvp
 	sh tests/logic/run.sh
 
 test-cosim: rtl
@@ -43,6 +77,16 @@ test-cosim: rtl
 
 test-measure:
 	sh tests/measure/run.sh
+
+test-model: model build/model/model_check_tb.vvp
+	tclsh tests/model/run.tcl
+
+test-flow:
+	tclsh tests/flow/figures.tcl
+
+build/model/model_check_tb.vvp: tests/model/model_check_tb.sv $(MODEL_SOURCES) $(RTL_SOURCES)
+	mkdir -p build/model
+	iverilog $(RTL_FLAGS) -Wall -s model_check_tb -o $@ tests/model/model_check_tb.sv $(MODEL_SOURCES) $(RTL_SOURCES)
 
 # one bench at one corner, for example: make system CORNER=ss_cold
 $(BENCHES): all

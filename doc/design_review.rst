@@ -185,30 +185,40 @@ gate. The revised plan was then read again with short runs at ss 0 C and ff 70 C
    * - 20
      - stim raised 200 to 350 ns after wr is cut after 40 to 190 ns with no flag.
      - serious
-     - Comes with the logic repairs.
-     - the logic bench around the model (not built yet)
+     - The grant is decided at the stim edge from busy alone, and a search or calibration
+       starts only when stim, its synchronised copy and the grant are all low.
+     - ``logic`` bench (row ``logic_failures``): stim swept after wr and after cal in 50 ns
+       steps, every pulse whole or refused; ``tests/logic``
    * - 21
      - A cal raised during a search or its settling is dropped.
      - serious
-     - Comes with the logic repairs.
-     - the logic bench around the model (not built yet)
+     - A flip-flop clocked by cal holds the request (unless stim is high) and keeps the
+       clock enabled until the calibration starts.
+     - ``logic`` bench: cal during a search and during the settling, each followed by a
+       calibration; fault ``cal_ignored_while_busy``
    * - 22
      - Synchronisers on the free-running clock and the tree that balances them draw about
        13 uA at 10 MHz.
      - serious
-     - Comes with the logic repairs.
-     - the ``idd`` bench with the synthesised logic, and the logic bench (not built yet)
+     - The kit's sky130_fd_sc_hd__dlclkp is the only cell on clk. wr, cal and stim clock
+       their own capture flip-flops, which are synchronised in the gated domain.
+     - ``logic`` bench: no gated clock edge over 1,000 idle clocks, after reset and after a
+       search; ``idd`` bench with the synthesised logic at transistor level
    * - 23
      - code is taken 2 to 3 clocks after wr rises.
      - serious
-     - Comes with the logic repairs.
-     - the logic bench around the model (not built yet)
+     - code is registered by flip-flops clocked by wr. The pin table gives its setup, hold
+       and least width.
+     - ``logic`` bench: a one-clock wr strobe with the bus moved 5 ns after the edge, and
+       two writes in quick succession
    * - 24
      - The logic test passes with the timeout halved, the clock gate forced on, and weights
        zero-extended.
      - serious
-     - Comes with the logic repairs.
-     - the logic bench around the model (not built yet)
+     - New cases, each shown to fail on a mutant: crossings at exactly 8190 and 8191 half
+       counts, the idle gated-edge count, a dead element 0 with pedestal fraction 7/8 over
+       all codes.
+     - ``logic`` bench and ``tests/logic``
    * - 25
      - Arming o on vdd misses the window start by up to 0.48 V, with a sign that flips between
        corners.
@@ -230,8 +240,11 @@ gate. The revised plan was then read again with short runs at ss 0 C and ff 70 C
    * - 28
      - A wr captured 150 ns before stim refuses the pulse while busy stays low.
      - serious
-     - Comes with the logic repairs.
-     - the logic bench around the model (not built yet)
+     - busy rises from the captured wr or cal edge, before the gated clock wakes, and falls
+       when the request is served. Bits 0 and 1 of the status word (rsel 15) say whether
+       the last stim edge was granted or refused.
+     - ``logic`` bench: wr 150 ns before stim and cal 50 ns before stim, with busy and the
+       status word checked
    * - 29
      - With mismatch the worst-case sum of the level budget passes 0.5 LSB.
      - minor (in part wrong)

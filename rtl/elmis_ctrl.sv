@@ -41,42 +41,95 @@ module elmis_ctrl #(
   localparam int SUM_BITS = 19;
   localparam logic [13:0] COUNT_LIMIT = 14'd8192;
 
-  typedef enum logic [2:0] {
-    IDLE, SETTLE, ARM, RELEASE, WINDOW, COUNT, SEARCH, HOLD
+  typedef enum logic [3:0] {
+    IDLE, ACCEPT, LOAD, SETTLE, ARM, RELEASE, WINDOW, COUNT, SEARCH, HOLD
   } state_t;
 
-  // input synchronisers on the free-running clock
-  logic [1:0] cal_sync, wr_sync, stim_sync;
-  logic       cal_s, wr_s, stim_s;
+  state_t state;
+  logic   state_busy;
+  logic   gclk;
 
-  always_ff @(posedge clk or negedge rst_n)
+  // write and calibration requests, captured by their own pins
+  logic       write_raised, write_served, cal_raised, cal_served;
+  logic [7:0] write_code;
+  logic       write_pending, cal_pending;
+
+  assign write_pending = write_raised ^ write_served;
+  assign cal_pending   = cal_raised ^ cal_served;
+  assign busy          = state_busy | write_pending | cal_pending;
+
+  // a second write before the first is taken leaves the request raised, and the last code wins
+  always_ff @(posedge wr or negedge rst_n)
     if (!rst_n) begin
-      cal_sync  <= 2'b00;
-      wr_sync   <= 2'b00;
-      stim_sync <= 2'b00;
+      write_raised <= 1'b0;
+      write_code   <= '0;
     end else begin
-      cal_sync  <= {cal_sync[0], cal};
-      wr_sync   <= {wr_sync[0], wr};
-      stim_sync <= {stim_sync[0], stim};
+      write_raised <= ~write_served;
+      write_code   <= code;
     end
 
-  assign cal_s  = cal_sync[1];
-  assign wr_s   = wr_sync[1];
-  assign stim_s = stim_sync[1];
+  always_ff @(posedge cal or negedge rst_n)
+    if (!rst_n)     cal_raised <= 1'b0;
+    else if (!stim) cal_raised <= ~cal_served;
 
-  // clock gate
-  logic state_busy, cal_seen, wr_seen, write_pending;
-  logic clock_enable, enable_latched, gclk;
+  // stim grant, decided at the stim edge from busy alone
+  logic grant_rise, grant_fall, grant_before, stim_seen;
+  logic grant_active, stim_granted;
 
-  assign clock_enable = state_busy
-                      | (cal_s ^ cal_seen)
-                      | (wr_s ^ wr_seen)
-                      | (write_pending & ~stim_s);
+  always_ff @(posedge stim or negedge rst_n)
+    if (!rst_n) begin
+      grant_rise   <= 1'b0;
+      grant_before <= 1'b0;
+      stim_seen    <= 1'b0;
+    end else begin
+      grant_rise   <= grant_rise ^ ~busy;
+      grant_before <= grant_rise;
+      stim_seen    <= 1'b1;
+    end
 
-  always_latch
-    if (!clk) enable_latched = clock_enable;
+  always_ff @(negedge stim or negedge rst_n)
+    if (!rst_n) grant_fall <= 1'b0;
+    else        grant_fall <= grant_rise;
 
-  assign gclk = clk & enable_latched;
+  // one flop changes at each stim edge, so neither of these glitches
+  assign grant_active = grant_rise ^ grant_fall;
+  assign stim_granted = grant_rise ^ grant_before;
+
+  // synchronisers in the gated domain
+  logic [1:0] write_sync, cal_sync, stim_sync;
+  logic       stim_s, start_allowed;
+  logic       write_request, cal_request;
+
+  always_ff @(posedge gclk or negedge rst_n)
+    if (!rst_n) begin
+      write_sync    <= 2'b00;
+      cal_sync      <= 2'b00;
+      stim_sync     <= 2'b00;
+      start_allowed <= 1'b0;
+    end else begin
+      write_sync    <= {write_sync[0], write_raised};
+      cal_sync      <= {cal_sync[0], cal_raised};
+      stim_sync     <= {stim_sync[0], stim};
+      // raw stim and the grant are asynchronous, so the sequencer sees them through this flop
+      start_allowed <= ~stim & ~stim_s & ~grant_active;
+    end
+
+  assign stim_s        = stim_sync[1];
+  assign write_request = write_sync[1] ^ write_served;
+  assign cal_request   = cal_sync[1] ^ cal_served;
+
+  // clock gate, the only cell on the free-running clock
+  logic clock_enable, sync_unsettled;
+
+  assign sync_unsettled = (write_raised ^ write_sync[0]) | (write_sync[0] ^ write_sync[1])
+                        | (cal_raised ^ cal_sync[0]) | (cal_sync[0] ^ cal_sync[1])
+                        | (stim ^ stim_sync[0]) | (stim_sync[0] ^ stim_sync[1]);
+  assign clock_enable = state_busy | write_pending | cal_pending | sync_unsettled;
+
+  // The enable rises asynchronously when a pin edge wakes the logic, so the first gated pulse
+  // can be short. While idle every gated flop except the synchroniser stages and start_allowed
+  // holds its own value, so such a pulse can only upset those.
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (.GCLK(gclk), .GATE(clock_enable), .CLK(clk));
 
   // comparator synchronisers, one on each clock edge
   logic [1:0] cmp_rise_sync, cmp_fall_sync;
@@ -90,12 +143,11 @@ module elmis_ctrl #(
     else        cmp_fall_sync <= {cmp_fall_sync[0], cmp};
 
   // sequencer state
-  state_t                        state;
   logic [TIMER_BITS-1:0]         timer;
   logic [4:0]                    step;
   logic [13:0]                   half_count;
   logic                          calibrating, valid;
-  logic [7:0]                    code_reg, pending_code;
+  logic [7:0]                    code_reg;
   logic                          code_nonzero;
   logic [11:0]                   sel_reg;
   logic                          s_rst_reg, s_int_reg, mute_reg, cal_on_reg, err_reg;
@@ -139,16 +191,14 @@ module elmis_ctrl #(
     if (!rst_n) begin
       state         <= IDLE;
       state_busy    <= 1'b0;
+      write_served  <= 1'b0;
+      cal_served    <= 1'b0;
       timer         <= '0;
       step          <= '0;
       half_count    <= '0;
       calibrating   <= 1'b0;
       valid         <= 1'b0;
-      cal_seen      <= 1'b0;
-      wr_seen       <= 1'b0;
-      write_pending <= 1'b0;
       code_reg      <= '0;
-      pending_code  <= '0;
       code_nonzero  <= 1'b0;
       sel_reg       <= '0;
       s_rst_reg     <= 1'b1;
@@ -164,20 +214,19 @@ module elmis_ctrl #(
       search_sum    <= '0;
       search_keep   <= '0;
     end else begin
-      cal_seen <= cal_s;
-      wr_seen  <= wr_s;
-
-      // writes wait for stim to fall and for the sequencer to go idle
-      if (wr_s && !wr_seen) begin
-        write_pending <= 1'b1;
-        pending_code  <= code;
-      end
-
       case (state)
-        IDLE: begin
-          if (cal_s && !cal_seen && !stim_s) begin
+        // a request is taken only with stim low and no pulse granted
+        IDLE:
+          if ((cal_request || write_request) && start_allowed && !stim_s) begin
+            state      <= ACCEPT;
+            state_busy <= 1'b1;
+          end
+
+        // busy is already high here, so clearing the request cannot glitch it
+        ACCEPT:
+          if (cal_request) begin
+            cal_served   <= cal_sync[1];
             state        <= SETTLE;
-            state_busy   <= 1'b1;
             timer        <= TIMER_BITS'(SETTLE_CLOCKS - 1);
             step         <= '0;
             calibrating  <= 1'b1;
@@ -186,17 +235,25 @@ module elmis_ctrl #(
             err_reg      <= 1'b0;
             sel_reg      <= '0;
             pedestal_sum <= '0;
-          end else if (write_pending && !stim_s && !(wr_s && !wr_seen)) begin
-            write_pending <= 1'b0;
-            code_reg      <= pending_code;
-            code_nonzero  <= |pending_code;
-            if (valid) begin
-              state        <= SEARCH;
-              state_busy   <= 1'b1;
-              search_index <= 4'd11;
-              search_sum   <= '0;
-              search_keep  <= '0;
-            end
+          end else begin
+            write_served <= write_sync[1];
+            state        <= LOAD;
+          end
+
+        // The code is read one clock after the request is cleared. A wr edge that races the
+        // clearing either lands in this read or raises a new request, so the last code is
+        // always searched; a code read while it changes is searched again.
+        LOAD: begin
+          code_reg     <= write_code;
+          code_nonzero <= |write_code;
+          if (valid) begin
+            state        <= SEARCH;
+            search_index <= 4'd11;
+            search_sum   <= '0;
+            search_keep  <= '0;
+          end else begin
+            state      <= IDLE;
+            state_busy <= 1'b0;
           end
         end
 
@@ -310,43 +367,30 @@ module elmis_ctrl #(
       endcase
     end
 
-  // stim raised while busy stays off the electrode until it falls and rises again
-  logic blocked_at_edge, blocked_while_high, block_clear_n;
-
-  always_ff @(posedge stim or negedge rst_n)
-    if (!rst_n) blocked_at_edge <= 1'b0;
-    else        blocked_at_edge <= state_busy;
-
-  // catches a calibration or search that starts within the stim synchroniser delay
-  assign block_clear_n = rst_n & stim;
-
-  always_ff @(posedge gclk or negedge block_clear_n)
-    if (!block_clear_n)          blocked_while_high <= 1'b0;
-    else if (state_busy && stim_s) blocked_while_high <= 1'b1;
-
   // outputs
-  assign busy   = state_busy;
   assign err    = err_reg;
   assign cal_on = cal_on_reg;
   assign s_rst  = s_rst_reg;
   assign s_int  = s_int_reg;
   assign mute   = mute_reg;
   assign sel    = sel_reg;
-  assign s_elec = stim & valid & code_nonzero & ~state_busy & ~blocked_at_edge & ~blocked_while_high;
+  assign s_elec = stim & grant_active & valid & code_nonzero;
   // during calibration node o sits on vrr or int, never on the dump node
   assign s_dump = ~calibrating & ~s_elec;
 
   // read-back
-  logic [13:0] pedestal_readback;
+  logic [13:0] pedestal_readback, status;
 
   assign pedestal_readback = (pedestal_sum > 16'd16383) ? 14'h3fff : pedestal_sum[13:0];
+  assign status = {7'd0, state_busy, cal_pending, write_pending, err_reg, valid,
+                   stim_seen & ~stim_granted, stim_granted};
 
   always_comb
     case (rsel)
       4'd12:   rdata = pedestal_readback;
       4'd13:   rdata = 14'(bleed_weight >>> 3);
       4'd14:   rdata = {1'b0, last_count};
-      4'd15:   rdata = '0;
+      4'd15:   rdata = status;
       default: rdata = 14'(weight[rsel] >>> 3);
     endcase
 

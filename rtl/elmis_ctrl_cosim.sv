@@ -15,7 +15,9 @@ module elmis_ctrl_cosim #(
   output logic [31:0]  dout_low
 );
 
-  logic [17:0] din_known = '0;
+  // rst_n starts unknown so that its first level is an edge: the flip-flops clocked by wr, cal
+  // and stim see no clock during reset, and an initial 0 would leave them unknown
+  logic [17:0] din_known = {1'bx, 17'd0};
   logic        busy, err, cal_on, s_rst, s_dump, s_int, s_elec, mute;
   logic [11:0] sel;
   logic [13:0] rdata;

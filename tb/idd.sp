@@ -57,7 +57,8 @@ rdump dumpa dump 50
 ccmp cmp 0 2f
 vdc out 0 1.65
 
-* the logic runs in d_cosim and draws nothing here, so its leakage is not in this figure
+* elmis_ctrl is left out of this deck, so its current is not in this figure. Its
+* 23,000 kit transistors took ngspice past 15 GB with the kit's binned models.
 
 .control
 set num_threads=1

@@ -77,6 +77,9 @@ ce e2 ecm 1n
 rep e2 ecm 10meg
 vecm ecm 0 1.65
 
+* trapezoidal ringing on i(vsense) alternates by 1 % from one time point to the next
+.option method=gear
+
 .control
 set num_threads=1
 save i(vdc) i(vsense) v(out)
@@ -84,5 +87,9 @@ tran 20n 200u
 let lsb = 2*11.7e-9
 let width = 100e-6
 .include $ROOT/tb/measure/charge_error.sp
+
+* waveform for the datasheet, in the run folder
+let isink = -i(vsense)
+wrdata pulse_wave.txt isink v(out)
 .endc
 .end

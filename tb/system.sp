@@ -69,5 +69,9 @@ let lsb = 2*11.7e-9
 
 * pulse at code 128 into the electrode
 .include $ROOT/tb/measure/stim_error.sp
+
+* first calibration for the datasheet, in the run folder
+linearize v(xtop.int) v(cmp) v(l_s_rst)
+wrdata calibration_wave.txt v(xtop.int) v(cmp) v(l_s_rst)
 .endc
 .end

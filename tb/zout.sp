@@ -54,6 +54,9 @@ op
 
 dc vout 0.8 3.0 0.01
 .include $ROOT/tb/measure/min_impedance.sp
+
+* curve for the datasheet, in the run folder
+wrdata zout_curve.txt isink
 .endc
 
 .end

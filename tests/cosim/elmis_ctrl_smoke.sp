@@ -101,7 +101,8 @@ meas tran t_mute when v(mute)=0.9 rise=1
 meas tran t_cal_off when v(cal_on)=0.9 fall=1
 meas tran t_idle when v(busy)=0.9 fall=1
 let busy_delay_ns = (t_busy - 2e-6)/1n
-let release_clocks = (t_release - t_busy)/100n
+let cal_on_delay_ns = (t_cal_on - 2e-6)/1n
+let release_clocks = (t_release - t_cal_on)/100n
 let window_delay_ns = (t_window - t_release)/1n
 * node o leaves the dump node as the calibration starts and returns as it ends
 let dump_skew_ns = (t_dump - t_cal_on)/1n
@@ -109,19 +110,20 @@ let dump_back_ns = (t_dump_back - t_cal_off)/1n
 let window_ns = (t_mute - t_window)/1n
 let calibration_us = (t_cal_off - t_busy)/1u
 echo busy_delay_ns = $&busy_delay_ns
+echo cal_on_delay_ns = $&cal_on_delay_ns
 echo release_clocks = $&release_clocks
 echo window_delay_ns = $&window_delay_ns
 echo dump_skew_ns = $&dump_skew_ns
 echo dump_back_ns = $&dump_back_ns
 echo window_ns = $&window_ns
 echo calibration_us = $&calibration_us
-if t_busy = t_cal_on
-else
-  echo FAIL busy and cal_on rise apart
+* busy rises from the captured cal edge, and the calibration starts four clocks later
+if busy_delay_ns < 0 or busy_delay_ns > 10
+  echo FAIL busy rise
   let fails = fails + 1
 end
-if busy_delay_ns < 240 or busy_delay_ns > 260
-  echo FAIL busy rise
+if cal_on_delay_ns < 340 or cal_on_delay_ns > 360
+  echo FAIL calibration start
   let fails = fails + 1
 end
 if abs(release_clocks - 140) > 0.05
@@ -168,7 +170,8 @@ echo bleed_weight = $&bleed_weight
 echo raw_count = $&raw_count
 meas tran rsel15 find v(rdata) at=195.5u
 echo rsel15 = $&rsel15
-if abs(bleed_weight - 16) > 1.01 or abs(raw_count - pedestal_sum/8 - 96) > 1.5 or rsel15 > 0.5
+* the status word reads valid alone (no stim edge yet)
+if abs(bleed_weight - 16) > 1.01 or abs(raw_count - pedestal_sum/8 - 96) > 1.5 or abs(rsel15 - 4) > 0.5
   echo FAIL pedestal read-back
   let fails = fails + 1
 end

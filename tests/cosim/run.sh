@@ -2,10 +2,9 @@
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 cd "$root" || exit 1
-mkdir -p build/rtl
 
-iverilog -g2012 -s elmis_ctrl_cosim -o build/rtl/elmis_ctrl.vvp \
-  rtl/elmis_ctrl_cosim.sv rtl/elmis_ctrl.sv || exit 1
+# make test-cosim builds the wrapper with the RTL source list
+[ -f build/rtl/elmis_ctrl.vvp ] || { echo "FAIL missing build/rtl/elmis_ctrl.vvp (run make rtl)"; exit 1; }
 
 # ngspice hangs instead of failing when d_cosim cannot load its model
 timeout 600 ngspice -b tests/cosim/elmis_ctrl_smoke.sp > build/rtl/elmis_ctrl_smoke.log 2>&1

@@ -14,11 +14,21 @@ module elmis_ctrl_tb;
   localparam real STEP_NS = 1.0;
   localparam real COMPARATOR_DELAY_NS = 12.25;
 
-  logic        clk = 1'b0, rst_n = 1'b0;
+  // status word (rsel 15)
+  localparam int STATUS_GRANTED = 0;
+  localparam int STATUS_REFUSED = 1;
+  localparam int STATUS_VALID = 2;
+  localparam int STATUS_ERR = 3;
+  localparam int STATUS_WRITE_PENDING = 4;
+  localparam int STATUS_CAL_PENDING = 5;
+  localparam int STATUS_SEQUENCER = 6;
+
+  // rst_n starts unknown so that driving it low is an edge
+  logic        clk = 1'b0, rst_n;
   logic        cal = 1'b0, wr = 1'b0, stim = 1'b0;
   logic [7:0]  code = '0;
   logic [3:0]  rsel = '0;
-  logic        cmp = 1'b0;
+  wire         cmp;
   logic        busy, err, s_rst, s_dump, s_int, s_elec, mute, cal_on;
   logic [13:0] rdata;
   logic [11:0] sel;
@@ -58,14 +68,31 @@ module elmis_ctrl_tb;
   end
 
   wire cmp_raw = cal_on && !force_cmp_low && (v_int > V_RESET + threshold_offset);
+  logic cmp_natural = 1'b0;
 
   always @(cmp_raw)
     if (cmp_raw)
-      cmp <= #(COMPARATOR_DELAY_NS + ((measurement >= 0 && measurement < 22) ? extra_delay_ns[measurement] : 0.0)) 1'b1;
+      cmp_natural <= #(COMPARATOR_DELAY_NS + ((measurement >= 0 && measurement < 22) ? extra_delay_ns[measurement] : 0.0)) 1'b1;
     else
-      cmp <= #(COMPARATOR_DELAY_NS) 1'b0;
+      cmp_natural <= #(COMPARATOR_DELAY_NS) 1'b0;
 
   always @(posedge cal_on) measurement = -1;
+
+  // exact counts: cmp rises in the middle of the half clock before the wanted count
+  bit   counts_forced = 1'b0;
+  int   forced_count [22];
+  logic cmp_forced = 1'b0;
+
+  assign cmp = counts_forced ? cmp_forced : cmp_natural;
+
+  task automatic raise_forced(input int index);
+    #((forced_count[index] - 1) * HALF_NS + HALF_NS / 2);
+    if (s_int && measurement == index) cmp_forced = 1'b1;
+  endtask
+
+  always @(posedge s_int) if (cal_on && counts_forced && measurement >= 0) raise_forced(measurement);
+
+  always @(posedge s_rst) cmp_forced = 1'b0;
 
   // check bookkeeping
   int passed = 0, failed = 0;
@@ -85,21 +112,21 @@ module elmis_ctrl_tb;
   endtask
 
   // sequence monitor
-  real  release_time, window_start, previous_end, busy_rise;
+  real  release_time, window_start, previous_end, cal_on_rise;
   int   expected_count [22];
   int   sequence_errors = 0;
   int   measurements_seen = 0;
   logic [11:0] window_sel [22];
 
-  always @(posedge busy) busy_rise = $realtime;
+  always @(posedge cal_on) cal_on_rise = $realtime;
 
   always @(negedge s_rst) if (cal_on) begin
     measurement++;
     release_time = $realtime;
     if (measurement == 0) begin
-      if ($realtime - busy_rise != (SETTLE_CLOCKS + ARM_CLOCKS) * CLOCK_NS) begin
+      if ($realtime - cal_on_rise != (SETTLE_CLOCKS + ARM_CLOCKS) * CLOCK_NS) begin
         sequence_errors++;
-        $display("  first release %0.1f ns after busy", $realtime - busy_rise);
+        $display("  first release %0.1f ns after cal_on", $realtime - cal_on_rise);
       end
     end else if ($realtime - previous_end != ARM_CLOCKS * CLOCK_NS) begin
       sequence_errors++;
@@ -151,8 +178,12 @@ module elmis_ctrl_tb;
   // electrode watch
   logic electrode_forbidden = 1'b0;
   int   electrode_violations = 0;
+  int   s_elec_changes = 0, sel_changes = 0, gated_edges = 0;
 
   always @(posedge s_elec) if (electrode_forbidden) electrode_violations++;
+  always @(s_elec) s_elec_changes++;
+  always @(sel) sel_changes++;
+  always @(posedge dut.gclk) gated_edges++;
 
   task automatic forbid_electrode();
     electrode_violations = 0;
@@ -179,6 +210,20 @@ module elmis_ctrl_tb;
     end
   endtask
 
+  // busy low for five clocks in a row
+  task automatic wait_quiet(input int limit, output bit ok);
+    int quiet = 0;
+    ok = 1'b0;
+    for (int i = 0; i < limit; i++) begin
+      @(posedge clk);
+      quiet = busy ? 0 : quiet + 1;
+      if (quiet == 5) begin
+        ok = 1'b1;
+        return;
+      end
+    end
+  endtask
+
   task automatic apply_code(input logic [7:0] value);
     bit ok;
     write_code(value);
@@ -195,6 +240,32 @@ module elmis_ctrl_tb;
     cal = 1'b0;
     clocks(4);
     wait_idle(20000, finished);
+  endtask
+
+  task automatic read_status(output logic [13:0] word);
+    logic [3:0] saved;
+    saved = rsel;
+    rsel = 4'd15;
+    #1 word = rdata;
+    rsel = saved;
+  endtask
+
+  // one stim pulse: 1 whole, 0 refused, -1 cut, late or with its set changed
+  task automatic stim_pulse(input real width_ns, output int verdict, output logic [13:0] word);
+    int   elec_before, sel_before;
+    logic start_level;
+    stim = 1'b1;
+    #2 start_level = s_elec;
+    elec_before = s_elec_changes;
+    sel_before = sel_changes;
+    read_status(word);
+    #(width_ns - 3);
+    if (s_elec_changes != elec_before || s_elec !== start_level || (start_level && sel_changes != sel_before))
+      verdict = -1;
+    else
+      verdict = (start_level === 1'b1) ? 1 : 0;
+    stim = 1'b0;
+    #2 if (s_elec !== 1'b0) verdict = -1;
   endtask
 
   // read-back as the fixed-point values that the search uses
@@ -261,6 +332,7 @@ module elmis_ctrl_tb;
   task automatic check_calibration(input string name, input int fraction);
     int expected_sum = 0;
     bit weights_ok = 1'b1, sel_ok = 1'b1;
+    logic [13:0] word;
     read_back();
     for (int m = 1; m <= 8; m++) expected_sum += expected_count[m];
     check({name, ": 22 measurements with correct switch timing"}, measurements_seen == 22 && sequence_errors == 0);
@@ -280,9 +352,9 @@ module elmis_ctrl_tb;
       end
     check({name, ": weights (rsel 0 to 11) are counts less the pedestal average"}, weights_ok);
     check({name, ": raw count (rsel 14) is the last measurement"}, raw_count == expected_count[21]);
-    rsel = 4'd15;
-    #1 check({name, ": rsel 15 reads zero"}, rdata === 14'd0);
-    rsel = 4'd0;
+    read_status(word);
+    check({name, ": status word shows valid weights and nothing pending"},
+          word[STATUS_VALID] === 1'b1 && word[STATUS_ERR] === 1'b0 && word[6:4] === 3'b000 && word[13:7] === '0);
   endtask
 
   function automatic bit weights_near_model();
@@ -340,13 +412,43 @@ module elmis_ctrl_tb;
     pedestal_shift = pedestal_plus_one / 8.0;
   endtask
 
+  // counts above the pedestal of the element table
+  int table_counts [12] = '{8, 14, 25, 44, 77, 135, 236, 412, 722, 1263, 2210, 3868};
+
+  task automatic set_counts(input int pedestal, input int pedestal_plus_one, input int bleed, input int element0,
+                            input int element11);
+    forced_count[0] = pedestal + 20;
+    for (int m = 1; m <= 8; m++) forced_count[m] = pedestal + ((m <= pedestal_plus_one) ? 1 : 0);
+    forced_count[9] = pedestal + bleed;
+    for (int k = 0; k < 12; k++) forced_count[10 + k] = pedestal + table_counts[k];
+    forced_count[10] = element0;
+    forced_count[21] = element11;
+  endtask
+
+  // one-clock wr strobe, 30 ns after a clock edge, with the bus moved after hold_ns
+  task automatic strobe_code(input logic [7:0] value, input logic [7:0] next, input real hold_ns);
+    @(posedge clk);
+    #30 code = value;
+    #10 wr = 1'b1;
+    #(hold_ns) code = next;
+    #(CLOCK_NS - hold_ns) wr = 1'b0;
+  endtask
+
   int  saved_weight_fx [12];
   int  saved_pedestal_sum;
-  bit  finished, all_ones, same;
+  bit  finished, all_ones, same, ok;
+  int  verdict, whole, refused, cut, late_set, wrong_status, busy_wrong, no_calibration;
+  int  edges_before;
+  real stim_fall, edge_time;
+  logic [13:0] word, word_after;
+  logic [7:0]  value;
   logic [11:0] sel_before;
+  bit          busy_before_edge;
 
   initial begin
+    rst_n = 1'b0;
     set_model(1'b1, 12.0e-9, 7, 4000.0);
+    for (int m = 0; m < 22; m++) forced_count[m] = -1;
 
     // reset
     clocks(3);
@@ -363,6 +465,9 @@ module elmis_ctrl_tb;
     rsel = 4'd15;
     #1 check("reset: rsel 15 reads zero", rdata === 14'd0);
     check("reset: no unknown output bit", reset_unknown == 0);
+    edges_before = gated_edges;
+    clocks(1000);
+    check("reset: no gated clock edge over 1000 idle clocks", gated_edges == edges_before);
 
     // writes and stim before any calibration
     write_code(8'd100);
@@ -401,12 +506,22 @@ module elmis_ctrl_tb;
 
     sweep_codes("calibration A", 1'b1);
 
+    // idle with clk running
+    clocks(5);
+    edges_before = gated_edges;
+    clocks(1000);
+    check("idle: no gated clock edge over 1000 clocks after a search", gated_edges == edges_before && busy === 1'b0);
+
     // steering
     apply_code(8'd128);
     stim = 1'b1;
     #5 check("stim: reaches the electrode without a clock edge", s_elec === 1'b1 && s_dump === 1'b0);
+    read_status(word);
+    check("stim: status word shows the pulse granted", word[STATUS_GRANTED] === 1'b1 && word[STATUS_REFUSED] === 1'b0);
     stim = 1'b0;
     #5 check("stim: released", s_elec === 1'b0 && s_dump === 1'b1);
+    read_status(word);
+    check("stim: status word keeps the grant after stim falls", word[STATUS_GRANTED] === 1'b1 && word[STATUS_REFUSED] === 1'b0);
     apply_code(8'd0);
     stim = 1'b1;
     #5 check("stim: code 0 keeps the electrode off", s_elec === 1'b0 && s_dump === 1'b1 && sel === 12'd0);
@@ -419,14 +534,45 @@ module elmis_ctrl_tb;
     clocks(5);
     write_code(8'd200);
     clocks(50);
-    check("wr during stim: held while stim is high", busy === 1'b0 && sel === reference_search(50) && s_elec === 1'b1);
+    read_status(word);
+    check("wr during stim: held while stim is high, with busy high",
+          busy === 1'b1 && word[STATUS_WRITE_PENDING] === 1'b1 && sel === reference_search(50) && s_elec === 1'b1);
     stim = 1'b0;
     clocks(6);
     check("wr during stim: applied after stim falls", busy === 1'b1);
     wait_idle(200, finished);
     check("wr during stim: new set after the search", finished && sel === reference_search(200));
 
-    // stim raised during a search
+    // busy from the wr edge itself, with the clock still gated
+    clocks(3);
+    @(posedge clk);
+    #20 edges_before = gated_edges;
+    code = 8'd60;
+    wr = 1'b1;
+    #1 check("busy: high within 1 ns of the wr edge, before any gated clock edge",
+             busy === 1'b1 && gated_edges == edges_before);
+    #99 wr = 1'b0;
+    wait_idle(200, finished);
+    check("busy: falls once the new set has settled", finished && sel === reference_search(60));
+
+    // one-clock wr strobe with the bus moving right after it
+    strobe_code(8'd200, 8'd33, CLOCK_NS);
+    clocks(2);
+    wait_idle(200, finished);
+    check("one-clock wr: code taken at the wr edge, bus moved as wr falls", finished && sel === reference_search(200));
+    strobe_code(8'd111, 8'd44, 5.0);
+    clocks(2);
+    wait_idle(200, finished);
+    check("one-clock wr: code taken at the wr edge, bus moved 5 ns after it", finished && sel === reference_search(111));
+
+    // two writes before the first is searched: the last one wins
+    strobe_code(8'd20, 8'd20, 50.0);
+    strobe_code(8'd230, 8'd230, 50.0);
+    clocks(2);
+    wait_idle(400, finished);
+    check("two quick writes: the second code is searched", finished && sel === reference_search(230));
+
+    // stim during a search
     write_code(8'd77);
     check("stim during search: search under way", busy === 1'b1);
     forbid_electrode();
@@ -442,28 +588,147 @@ module elmis_ctrl_tb;
     stim = 1'b0;
     clocks(3);
 
-    // stim raised in the last clock of a search
+    // stim raised in the last clock of the settling after a search
     fork
       write_code(8'd90);
       begin
-        @(posedge busy);
-        repeat (11 + ARM_CLOCKS) @(posedge clk);
+        @(sel);
+        repeat (ARM_CLOCKS - 1) @(posedge clk);
         #20 stim = 1'b1;
         sel_before = {11'd0, busy};
         forbid_electrode();
       end
     join
     clocks(2);
-    check("stim in the last search clock: raised while busy, search ends next clock", sel_before[0] === 1'b1 && busy === 1'b0);
+    check("stim in the last settling clock: raised while busy, busy falls next clock", sel_before[0] === 1'b1 && busy === 1'b0);
     clocks(20);
     electrode_forbidden = 1'b0;
-    check("stim in the last search clock: ignored until raised again", electrode_violations == 0 && s_elec === 1'b0);
+    check("stim in the last settling clock: ignored until raised again", electrode_violations == 0 && s_elec === 1'b0);
     stim = 1'b0;
     clocks(3);
     stim = 1'b1;
-    #5 check("stim in the last search clock: a new stim reaches the electrode", s_elec === 1'b1);
+    #5 check("stim in the last settling clock: a new stim reaches the electrode", s_elec === 1'b1);
     stim = 1'b0;
     clocks(3);
+
+    // stim swept after wr in 50 ns steps: every pulse whole or refused
+    whole = 0;
+    refused = 0;
+    cut = 0;
+    late_set = 0;
+    wrong_status = 0;
+    busy_wrong = 0;
+    wait_quiet(300, finished);
+    for (int step = 1; step <= 140; step++) begin
+      value = (step % 2) ? 8'd200 : 8'd50;
+      @(posedge clk);
+      #30 code = value;
+      wr = 1'b1;
+      fork
+        #(CLOCK_NS) wr = 1'b0;
+        begin
+          #(step * 50.0);
+          busy_before_edge = busy;
+          stim_pulse(1000.0, verdict, word);
+        end
+      join
+      if (verdict < 0) cut++;
+      else if (verdict == 1) begin
+        whole++;
+        if (sel !== reference_search(value)) late_set++;
+      end else refused++;
+      if (verdict >= 0 && (word[STATUS_GRANTED] !== (verdict == 1) || word[STATUS_REFUSED] !== (verdict == 0)))
+        wrong_status++;
+      if (verdict >= 0 && busy_before_edge !== (verdict == 0)) busy_wrong++;
+      wait_quiet(300, finished);
+      if (!finished || sel !== reference_search(value)) late_set++;
+    end
+    $display("  stim after wr: %0d whole, %0d refused, %0d cut", whole, refused, cut);
+    check("stim swept after wr: no pulse cut, both outcomes seen", cut == 0 && whole > 0 && refused > 0);
+    check("stim swept after wr: refused exactly while busy, status word agrees", busy_wrong == 0 && wrong_status == 0);
+    check("stim swept after wr: a whole pulse carries the new set, and every write is searched", late_set == 0);
+
+    // wr 150 ns before stim
+    apply_code(8'd40);
+    @(posedge clk);
+    #30 code = 8'd180;
+    wr = 1'b1;
+    #100 wr = 1'b0;
+    #50 busy_before_edge = busy;
+    stim_pulse(2000.0, verdict, word);
+    check("wr 150 ns before stim: busy high at the stim edge, pulse refused", busy_before_edge === 1'b1 && verdict == 0);
+    check("wr 150 ns before stim: status word shows a refused pulse and a pending write",
+          word[STATUS_GRANTED] === 1'b0 && word[STATUS_REFUSED] === 1'b1 && word[STATUS_WRITE_PENDING] === 1'b1);
+    clocks(2);
+    check("wr 150 ns before stim: search runs after stim falls", busy === 1'b1);
+    wait_idle(300, finished);
+    read_status(word);
+    check("wr 150 ns before stim: new set, busy low, status word still refused",
+          finished && sel === reference_search(180) && word[STATUS_REFUSED] === 1'b1 && word[STATUS_WRITE_PENDING] === 1'b0);
+    stim_pulse(500.0, verdict, word);
+    check("wr 150 ns before stim: the next stim is granted", verdict == 1 && word[STATUS_GRANTED] === 1'b1 && word[STATUS_REFUSED] === 1'b0);
+    clocks(3);
+
+    // cal during a search, and during the settling after it
+    for (int variant = 0; variant < 2; variant++) begin
+      @(posedge clk);
+      #30 code = variant ? 8'd150 : 8'd70;
+      wr = 1'b1;
+      #100 wr = 1'b0;
+      #((variant ? 3000.0 : 600.0) - 100.0) cal = 1'b1;
+      #100 cal = 1'b0;
+      ok = 1'b1;
+      for (int i = 0; i < 20000 && cal_on !== 1'b1; i++) begin
+        @(posedge clk);
+        if (busy !== 1'b1) ok = 1'b0;
+      end
+      wait_idle(20000, finished);
+      read_back();
+      check(variant ? "cal during the settling: a calibration follows and completes, busy high throughout"
+                    : "cal during a search: a calibration follows and completes, busy high throughout",
+            ok && finished && err === 1'b0 && sel === reference_search(variant ? 150 : 70));
+    end
+
+    // cal 50 ns before stim
+    @(posedge clk);
+    #30 cal = 1'b1;
+    #50 busy_before_edge = busy;
+    fork
+      #50 cal = 1'b0;
+      stim_pulse(2000.0, verdict, word);
+    join
+    stim_fall = $realtime;
+    check("cal 50 ns before stim: busy high at the stim edge, pulse refused", busy_before_edge === 1'b1 && verdict == 0);
+    check("cal 50 ns before stim: status word shows a refused pulse and a pending calibration",
+          word[STATUS_GRANTED] === 1'b0 && word[STATUS_REFUSED] === 1'b1 && word[STATUS_CAL_PENDING] === 1'b1);
+    check("cal 50 ns before stim: calibration waits for stim to fall", cal_on === 1'b0 && busy === 1'b1);
+    wait_idle(20000, finished);
+    read_status(word);
+    check("cal 50 ns before stim: calibration runs after the pulse",
+          finished && err === 1'b0 && cal_on_rise > stim_fall && word[STATUS_CAL_PENDING] === 1'b0);
+
+    // stim swept after cal in 50 ns steps
+    cut = 0;
+    refused = 0;
+    no_calibration = 0;
+    for (int step = 1; step <= 12; step++) begin
+      @(posedge clk);
+      #30 cal = 1'b1;
+      edge_time = $realtime;
+      fork
+        #(CLOCK_NS) cal = 1'b0;
+        begin
+          #((step <= 10) ? step * 50.0 : (step - 10) * 2000.0);
+          stim_pulse(1000.0, verdict, word);
+        end
+      join
+      if (verdict < 0) cut++;
+      if (verdict == 0 && word[STATUS_REFUSED] === 1'b1) refused++;
+      wait_idle(20000, finished);
+      if (!finished || err !== 1'b0 || !(cal_on_rise > edge_time)) no_calibration++;
+    end
+    check("stim swept after cal: every pulse refused, none cut", cut == 0 && refused == 12);
+    check("stim swept after cal: each cal is followed by a calibration", no_calibration == 0);
 
     // forced timeout
     force_cmp_low = 1'b1;
@@ -475,6 +740,8 @@ module elmis_ctrl_tb;
     read_all_ones(all_ones);
     check("timeout: rsel 0 to 13 read all ones", all_ones);
     check("timeout: sel zero and switches at rest", idle_outputs());
+    read_status(word);
+    check("timeout: status word shows err and no valid weights", word[STATUS_ERR] === 1'b1 && word[STATUS_VALID] === 1'b0);
     apply_code(8'd200);
     stim = 1'b1;
     #5 check("timeout: stim does not reach the electrode", s_elec === 1'b0 && sel === 12'd0);
@@ -489,6 +756,32 @@ module elmis_ctrl_tb;
     check("cmp high at counting start: err set", finished && err === 1'b1 && measurements_seen == 1);
     read_all_ones(all_ones);
     check("cmp high at counting start: rsel 0 to 13 read all ones, sel zero", all_ones && idle_outputs());
+
+    // crossing of element 11 at exactly 8190 half counts, then 8191
+    counts_forced = 1'b1;
+    set_counts(100, 3, 16, 108, 8190);
+    apply_code(8'd100);
+    calibrate(finished);
+    read_back();
+    check("8190 half counts: accepted", finished && err === 1'b0 && raw_count == 8190);
+    check("8190 half counts: weight 11 is the count less the pedestal average",
+          pedestal_sum == 803 && weight_fx[11] == 8 * 8190 - 803);
+    set_counts(100, 3, 16, 108, 8191);
+    calibrate(finished);
+    read_back();
+    check("8191 half counts: err set, raw count 8191", finished && err === 1'b1 && raw_count == 8191);
+    read_all_ones(all_ones);
+    check("8191 half counts: weights read all ones", all_ones && sel === 12'd0);
+
+    // dead element 0 with pedestal fraction 7/8, so its weight is -7/8 of a count
+    set_counts(100, 7, 16, 100, 100 + table_counts[11]);
+    calibrate(finished);
+    read_back();
+    check("dead element 0: completes, weight 0 reads -7/8", finished && err === 1'b0 && weight_fx[0] == -7);
+    sweep_codes("dead element 0, fraction 7/8", 1'b0);
+    apply_code(8'd1);
+    check("dead element 0: its negative weight is always kept", sel[0] === 1'b1);
+    counts_forced = 1'b0;
 
     // stim during the window of element 11, same model as calibration A
     apply_code(8'd100);
@@ -520,16 +813,20 @@ module elmis_ctrl_tb;
     cal = 1'b1;
     @(posedge clk);
     #20 stim = 1'b1;
-    #5 check("stim just after cal: reaches the electrode before the calibration starts", s_elec === 1'b1);
+    forbid_electrode();
     clocks(4);
     cal = 1'b0;
-    check("stim just after cal: calibration started anyway", busy === 1'b1 && cal_on === 1'b1);
-    forbid_electrode();
-    wait_idle(20000, finished);
     clocks(20);
+    check("stim just after cal: refused, calibration waits for stim to fall",
+          electrode_violations == 0 && busy === 1'b1 && cal_on === 1'b0);
+    stim = 1'b0;
+    clocks(8);
+    check("stim just after cal: calibration starts after stim falls", cal_on === 1'b1);
+    wait_idle(20000, finished);
     electrode_forbidden = 1'b0;
     check("stim just after cal: calibration completes", finished && err === 1'b0);
-    check("stim just after cal: electrode stays off after the calibration", electrode_violations == 0 && s_elec === 1'b0);
+    stim = 1'b1;
+    #5 check("stim just after cal: a new stim reaches the electrode", s_elec === 1'b1);
     stim = 1'b0;
     clocks(3);
 
@@ -568,7 +865,7 @@ module elmis_ctrl_tb;
   end
 
   initial begin
-    #50ms;
+    #100ms;
     $display("FAIL testbench time-out");
     $display("%0d passed, %0d failed", passed, failed + 1);
     $finish;

@@ -2,10 +2,9 @@
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 build="$root/build/rtl"
-mkdir -p "$build"
 
-iverilog -g2012 -Wall -s elmis_ctrl_tb -o "$build/elmis_ctrl_tb.vvp" \
-  "$root/tests/logic/elmis_ctrl_tb.sv" "$root/rtl/elmis_ctrl.sv" || exit 1
+# make test-logic compiles the testbench with the RTL source list
+[ -f "$build/elmis_ctrl_tb.vvp" ] || { echo "FAIL missing $build/elmis_ctrl_tb.vvp (run make test-logic)"; exit 1; }
 
 vvp -n "$build/elmis_ctrl_tb.vvp" > "$build/elmis_ctrl_tb.log" 2>&1
 status=$?
