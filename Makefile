@@ -1,6 +1,6 @@
 CONFIG := signoff/elmis.toml
 CORNER ?= tt
-BENCHES := system elem8 pulse idd loop zout bias comp integ lshv
+BENCHES := system elem8 pulse idd loop zout model agree logic flow bias comp integ lshv
 
 # every Icarus compile of elmis_ctrl; the kit's functional model stands for its clock gate
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
@@ -8,9 +8,9 @@ RTL_SOURCES := rtl/elmis_ctrl.sv
 RTL_FLAGS := -g2012 -DFUNCTIONAL -DUNIT_DELAY= -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
 MODEL_SOURCES := model/elmis_model.sv
 
-.PHONY: all rtl stimulus layout layout-png crossings test test-logic test-cosim test-measure test-model test-flow netlist logic-bench model signoff pending clean $(BENCHES)
+.PHONY: all rtl stimulus layout layout-png crossings test test-logic test-cosim test-measure test-model test-flow test-idd netlist logic-bench model signoff plots pending clean $(BENCHES)
 
-all: rtl stimulus layout model logic-bench
+all: rtl stimulus layout model logic-bench netlist
 
 rtl: build/rtl/elmis_ctrl.vvp
 
@@ -67,7 +67,7 @@ layout-png: $(DRAWN:%=doc/%.png)
 $(DRAWN:%=doc/%.png): doc/%.png: build/layout/%.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
-test: test-logic test-cosim test-measure test-model test-flow
+test: test-logic test-cosim test-measure test-model test-flow test-idd
 
 test-logic: build/rtl/elmis_ctrl_tb.vvp
 	sh tests/logic/run.sh
@@ -83,6 +83,9 @@ test-model: model build/model/model_check_tb.vvp
 
 test-flow:
 	tclsh tests/flow/figures.tcl
+
+test-idd:
+	tclsh tests/idd/run.tcl
 
 build/model/model_check_tb.vvp: tests/model/model_check_tb.sv $(MODEL_SOURCES) $(RTL_SOURCES)
 	mkdir -p build/model
@@ -108,6 +111,10 @@ crossings:
 	  echo "$$bench: signoff exit $$?"; \
 	done
 	tclsh tb/crossings.tcl
+
+# datasheet plots from the run folders of the last signoff run
+plots:
+	tclsh doc/plots.tcl build/signoff/elmis doc/plots
 
 pending:
 	@cat signoff/pending

@@ -39,21 +39,23 @@ First review
      - The pedestal's rounding enters every selected weight, up to seven times.
      - serious
      - Counting on both clock edges, eight pedestals summed with their fraction bits.
-     - ``system`` bench at every corner; logic test (pedestal sum and fraction); the model
-       cases with a swept pedestal phase come with the model
+     - ``system`` bench at every corner; logic test (pedestal sum and fraction); row
+       ``phase_err`` (``model.phase_err_lsb``: codes 120, 254 and 255 with the crossing phase
+       swept over a half clock, noise off)
    * - 4
      - A minimum-size element 0 moves by a factor of two against element 1 between corners,
        so redundancy broke.
      - serious
      - Every element and the ng diode are built of one 1 um by 1 um unit at one length.
      - ``elem8`` bench prints ``weight_0`` and ``w1_over_2w0`` at every corner and sample;
-       the yield row comes with the model
+       rows ``yield`` and ``yield_stretch`` (``model``, 20 seeds at every corner)
    * - 5
      - The logic draws about 64 uA, and d_cosim draws nothing, so the idd row would pass.
      - serious
      - The logic gates its own clock when idle and stim steers without a clock.
-     - still to come with the flow: the ``idd`` bench will carry the synthesised logic as kit
-       cells; until then the row is listed in ``signoff/pending``
+     - ``idd`` row; the synthesised logic at transistor level is still left out of it and
+       listed in ``signoff/pending``, because one deck of its 23,000 kit transistors passed
+       15 GB in ngspice
    * - 6
      - X moved 50 mV between element 0 alone and full scale, shifting every element by 0.5 %.
      - serious
@@ -64,7 +66,8 @@ First review
      - The calibration-time budget failed at every corner.
      - serious
      - Common-gate restore input, vt 30 mV above vr, arm time from measured settling.
-     - ``system`` bench prints ``cal_time_us``; the ``cal_time`` row comes with the model
+     - rows ``cal_time`` and ``cal_time_stress`` (``model``: +15 mV comparator offset and
+       every element 10 % high); the ``system`` bench prints ``cal_time_us``
    * - 8
      - Search edges: weights reset to zero, a negative code-0 target wrapping, overflow at
        codes 252 to 255, writes and calibrations during a pulse.
@@ -119,7 +122,8 @@ Second review
      - Node o is kept near 9 fF (about 6 mV on int at vddh 3.6 V). A measurement whose
        comparator is already high when counting starts sets err.
      - logic test: cmp high at the count start sets err; ``system`` bench prints every raw
-       count; the model budget of vt minus vr comes with the model
+       count; row ``vt_margin`` (``model.vt_margin_mv``: vt less int at each window start
+       after node o's charge, 20 seeds at every corner)
    * - 14
      - The bleed flows into the electrode at code 0 and before a calibration.
      - serious
@@ -250,7 +254,7 @@ gate. The revised plan was then read again with short runs at ss 0 C and ff 70 C
      - minor (in part wrong)
      - The measurement's gain gets its own row; a Monte Carlo of the calibration shows the
        worst case does not occur.
-     - rows ``gain_err`` and ``levels_mismatch``; the yield rows come with the model
+     - rows ``gain_err``, ``levels_mismatch``, ``yield`` and ``yield_stretch``
    * - 30
      - LVS merges parallel fingers, and a 2 um finger carries 12 % less a unit than a 10 um
        one.

@@ -140,11 +140,15 @@ proc level_table {folder table} {
     if {[dict size $levels] != 256 || [dict size $uncalibrated] != 256} {
         fail "expected 256 calibrated and 256 uncalibrated levels in $log"
     }
+    # the uncalibrated levels also against the line through codes 0 and 255
+    set low [dict get $uncalibrated 0]
+    set slope [expr {([dict get $uncalibrated 255] - $low) / 255.0}]
     set handle [open $table w]
     for {set code 0} {$code < 256} {incr code} {
         set error [expr {[dict get $levels $code] - $code}]
         set raw [expr {[dict get $uncalibrated $code] - $code}]
-        puts $handle "$code $error $raw"
+        set fitted [expr {[dict get $uncalibrated $code] - $low - $slope * $code}]
+        puts $handle "$code $error $raw $fitted"
     }
     close $handle
 }
@@ -184,8 +188,9 @@ set grid
 set xrange \[0:255\]
 set key top left
 set title 'one mismatch seed at $model_corner, model'
-plot '$table' using 1:3 with lines lw 1 lc rgb '#c0392b' title 'nominal weights (uncalibrated)', \\
-     '' using 1:2 with lines lw 2 lc rgb '#1f4e9c' title 'stored weights (calibrated)'
+plot '$table' using 1:3 with lines lw 1 lc rgb '#c0392b' title 'nominal weights (uncalibrated), against k LSB', \\
+     '' using 1:4 with lines lw 1 lc rgb '#e69f00' title 'nominal weights, against the line through codes 0 and 255', \\
+     '' using 1:2 with lines lw 2 lc rgb '#1f4e9c' title 'stored weights (calibrated), against k LSB'
 "
 foreach table $tables {
     file delete $table

@@ -57,8 +57,8 @@ rdump dumpa dump 50
 ccmp cmp 0 2f
 vdc out 0 1.65
 
-* elmis_ctrl is left out of this deck, so its current is not in this figure. Its
-* 23,000 kit transistors took ngspice past 15 GB with the kit's binned models.
+* tb/idd.tcl adds the synthesised elmis_ctrl at transistor level in parts, because its
+* 23,000 kit transistors took ngspice past 15 GB in one deck with the kit's binned models
 
 .control
 set num_threads=1

@@ -30,3 +30,10 @@ analog step to a logic output that Icarus had already passed. The model's output
 50 ns, equal to the largest time step, so no step is ever cut back and every logic output lands
 exactly 50 ns after its clock edge. The elem8 and system benches run with no such error at the
 three corners (``make signoff``).
+
+Reset of the pin-clocked flip-flops
+-----------------------------------
+
+The flip-flops that capture wr, cal and stim have no clock during reset, so a reset that
+starts at 0 gives them no edge to act on, and they stayed unknown in Icarus. The wrapper and
+the logic benches start rst_n unknown, so that driving it low is a falling edge.

@@ -41,6 +41,14 @@ zero. From element 11 down, an element is kept when the running sum plus its wei
 below the target. A pulse is made by steering only: stim moves o from vddh to the electrode,
 with no clock.
 
+The logic's clock is gated off while it is idle, and the kit's clock gate
+(sky130_fd_sc_hd__dlclkp) is the only cell on the free-running clock. The edges of wr, cal and
+stim are captured by flip-flops clocked by those pins and synchronised inside the gated domain,
+and code is registered on the wr edge itself. busy rises from a captured wr or cal edge before
+the gated clock wakes, and falls once the request has been served. A pulse is granted at the
+stim edge only when the logic is idle and nothing is pending, so it goes out whole or not at
+all, and the status word (rsel 15) says whether the last stim edge was granted.
+
 ## Key parameters
 
 | Parameter | Value |
@@ -54,6 +62,9 @@ with no clock.
 | Window | 8 clocks of 10 MHz |
 | Compliance | out from 0.8 to 3.0 V |
 | Supplies | vdd 1.62 to 1.98 V, vddh 3.0 to 3.6 V, 0 to 70 C |
+| Calibration | 22 measurements, 762 to 793 us at 10 MHz |
+| Search | 12 clocks, then 40 clocks of settling before busy falls |
+| Logic | 2,543 sky130_fd_sc_hd cells with 375 flip-flops, clock gated while idle |
 
 ## Pins
 
@@ -65,31 +76,74 @@ with no clock.
 | out | output | electrode, 0.8 to 3.0 V while stimulating |
 | clk, rst_n | input | 10 MHz clock, asynchronous reset |
 | cal | input | starts a calibration, ignored while stim is high |
-| code[7:0], wr | input | level, written on wr; a write during stim or busy waits |
-| stim | input | steers the output to the electrode while high, with no clock |
-| busy, err | output | calibration, search or settling under way; the last calibration failed |
-| rsel[3:0], rdata[13:0] | input, output | read-back: weights 0 to 11, pedestal sum (12), bleed weight (13), last raw count (14) |
+| code[7:0], wr | input | level, taken on the rising edge of wr (setup 10 ns, hold 10 ns, wr high and low 20 ns at least); a write during stim or busy is held and the last code wins |
+| stim | input | steers the output to the electrode while high, with no clock; granted only while busy is low |
+| busy, err | output | a write or calibration pending or under way; the last calibration failed |
+| rsel[3:0], rdata[13:0] | input, output | read-back: weights 0 to 11, pedestal sum (12), bleed weight (13), last raw count (14), status word (15) |
+
+| rsel 15 bit | Status |
+|---|---|
+| 0 | the last stim edge was granted |
+| 1 | the last stim edge was refused (a write or calibration pending or under way) |
+| 2 | weights valid |
+| 3 | err |
+| 4 | write pending |
+| 5 | calibration pending |
+| 6 | sequencer busy |
 
 ## Results
 
-Every figure below is from one run of `bash .ci/run` on a clean clone, which runs `signoff run`
-on each configuration in `signoff/`. The DAC array and the sink core are simulated from their
-extracted layouts (capacitance only), and the other blocks from their schematics. A row with
-seeds holds each of those fixed mismatch seeds at every corner, and its figure is the worst of
-them; the other rows use nominal devices.
+Every figure below is from one run of `bash .ci/run` on a clean clone (RUN_NAME), which runs
+`signoff run` on each configuration in `signoff/`. The DAC array and the sink core are
+simulated from their extracted layouts (capacitance only), and the other blocks from their
+schematics. A row with seeds holds each of those fixed mismatch seeds at every corner, and its
+figure is the worst of them (for yield, their mean); the other rows use nominal devices. Model
+rows come from the real-number model with parameters from block simulations at the same corner
+and seed, and its comparator noise is an estimate from `.noise`.
 
-| Row | Limit | Seeds | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| main_tt, main_all: code 128 pulse into the electrode | 0.5 LSB | | 0.140 | 0.064 | 0.058 | met |
-| levels: worst of 16 codes | 0.5 LSB | | 0.192 | 0.140 | 0.118 | met |
-| levels_mismatch: worst of 16 codes | 0.5 LSB | 3 | 0.235 | 0.311 | 0.329 | met |
-| elem8_err: element 7, measured against dc | 5 nA | 5 | 0.79 | 0.71 | 0.96 | met |
-| gain_err: elements 8 to 11, measured against dc | 0.04 % | 3 | 0.087 | 0.127 | 0.090 | unmet, in `signoff/pending` |
-| zout: smallest output impedance at 6 uA, 0.8 to 3.0 V | 1 GOhm | | 2.13 | 1.69 | 1.78 | met |
-| pulse: 100 us full-scale charge against dc | 0.5 LSB | | 0.030 | 0.027 | 0.033 | met |
-| loop: worst phase margin, bleed alone to all on | 45 deg | | 61.5 | 62.9 | 58.5 | met |
-| idd: vdd plus vddh at full scale | 8 uA | | 3.85 | | | met, logic leakage not included |
-| calibration time (system bench, printed) | 1000 us | | 778 | 793 | 762 | the row comes with the model |
+| Row | Source | Limit | Seeds | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| main_tt, main_all: code 128 pulse into the electrode | transistors | 0.5 LSB | | 0.140 | 0.064 | 0.058 | met |
+| levels: worst of 16 codes | transistors | 0.5 LSB | | 0.192 | 0.140 | 0.118 | met |
+| levels_mismatch: worst of 16 codes | transistors | 0.5 LSB | 3 | 0.235 | 0.311 | 0.329 | met |
+| elem8_err: element 7, measured against dc | transistors | 5 nA | 5 | 0.79 | 0.71 | 0.96 | met |
+| gain_err: elements 8 to 11, measured against dc | transistors | 0.04 % | 3 | 0.087 | 0.127 | 0.090 | unmet, in `signoff/pending` |
+| zout: least output impedance at 6 uA, 0.8 to 3.0 V | transistors | 1 GOhm | | 2.13 | 1.69 | 1.78 | met |
+| pulse: 100 us full-scale charge against dc | transistors | 0.5 LSB | | 0.028 | 0.025 | 0.031 | met |
+| loop: worst phase margin, bleed alone to all on | transistors | 45 deg | | 61.5 | 62.9 | 58.5 | met |
+| idd: vdd plus vddh at full scale, logic idle at 10 MHz | transistors | 8 uA | | IDD_TOTAL | | | met |
+| yield: levels within 0.5 LSB of 256 (mean) | model | 95 % | 20 | 100 | 100 | 100 | met |
+| yield_stretch (mean) | model | 99 % | 20 | 100 | 100 | 100 | met (stretch) |
+| cal_time: calibration, start to done | model | 1000 us | | 778 | 792 | 762 | met |
+| inl_uncal: level error with the nominal weights | model | printed | | 15.9 | 7.0 | 24.2 | printed (stretch) |
+| agree: 16 level currents, model against transistors | model, transistors | 0.2 LSB | | 0.253 | 0.208 | 0.239 | unmet, in `signoff/pending` |
+| logic_failures: logic bench around the model | Icarus | 0 | | 0 | | | met |
+| logic_reset_unknown: output bits unknown after reset | Icarus | 0 | | 0 | | | met |
+| flow_slack: worst setup or hold slack, slow and fast | OpenROAD | 0 ns | | 0.175 | | | met |
+| flow_violations: routing, DRC and antenna | OpenROAD | 0 | | 0 | | | met |
+| cal_time_stress: +15 mV offset, elements 10 % high | model | 1000 us | | 914 | 937 | 890 | met |
+| phase_err: crossing phase swept, codes 120, 254, 255 | model | 0.5 LSB | | 0.213 | 0.118 | 0.182 | met |
+| vt_margin: vt less int at the window start | model | 0 mV | 20 | 15.2 | 16.7 | 13.1 | met |
+| cal_err, cal_stress_err: err after calibration | model | 0 | 20 | 0 | 0 | 0 | met |
+
+gain_err, levels_mismatch and the rows from cal_time_stress down are the project's own, in
+`signoff/elmis.toml`. The system bench also prints the calibration
+time on transistors (778, 793 and 762 us), which the model matches within 1 us.
+
+Over the 20 seeds the model's worst level of all 256 codes is 0.37 LSB at tt and ss_cold and
+0.33 LSB at ff_hot. The model takes dc element currents, so it carries none of the
+measurement gain error of gain_err, and its yield is optimistic by that much. At 12 to 15 of
+the 16 codes the model's level currents agree with the transistors' within 0.001 LSB. The rest
+differ by element 0 (0.21 to 0.25 LSB, more than the agree limit), because the two
+calibrations stored weights a few counts apart and their searches decided element 0 the other
+way (`doc/notes/model-agreement.rst`).
+
+The idd figure carries the synthesised elmis_ctrl at transistor level, idle after reset with
+clk at 10 MHz and stim high, simulated in 13 parts of at most 3,000 transistors whose inputs
+from the other parts are held at the idle levels of a gate-level Icarus run. One deck of all
+23,000 transistors passed 15 GB in ngspice, because every kit transistor carries its own copy
+of the binned models. The logic adds IDD_LOGIC uA, most of it the clock gate on the running
+clock. The sink's supply current at full scale is 3.85 uA.
 
 The element bench also prints how the measurement is made. Over its five seeds the window's
 edges (rises of s_int_h and mute_h through half of vddh) lie within 0.1 ns of 800 ns, the
@@ -104,9 +158,21 @@ ff with both supplies low, ff with vdd high and vddh low, tt with the passives a
 every short bench meets its row on the schematics. The least output impedance there is 1.23
 GOhm and the least phase margin 57.0 deg (`make crossings`, recorded in `doc/crossings.rst`).
 
-The open rows, cells and faults are listed with their reasons in `signoff/pending`, which CI
-prints. Design failures met on the way and their fixes are in `doc/notes/`, and the review of
-the plan is in `doc/design_review.rst`.
+| Level error over 20 seeds (model) | Calibrated and uncalibrated (model) |
+|---|---|
+| ![levels](doc/plots/levels_seeds.png) | ![inl](doc/plots/inl.png) |
+| **Output current against out (extracted)** | **100 us pulse into the electrode (extracted)** |
+| ![iout](doc/plots/iout_vout.png) | ![pulse](doc/plots/pulse.png) |
+
+![calibration](doc/plots/calibration.png)
+
+The first calibration on transistors at tt: int, the comparator output and the 22 raw counts.
+The datasheet, `doc/datasheet.rst`, gives the pins with their timing, the calibration
+sequence, the read-back map and the electrical characteristics over the corners.
+
+The open rows are listed with their reasons in `signoff/pending`, which CI prints. Design
+failures met on the way and their fixes are in `doc/notes/`, and the review of the plan is in
+`doc/design_review.rst`.
 
 ## Layout
 
@@ -138,27 +204,31 @@ off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN at best.
 
 | Configuration | Kind | What it holds |
 |---|---|---|
-| `signoff/elmis.toml` | models | every row of `signoff/elmis.limits.toml` and the project's rows gain_err and levels_mismatch, with the drawn blocks extracted |
-| `signoff/elmis_dac.toml` | analog | the DAC array: DRC, LVS, extraction and the pulse row |
-| `signoff/elmis_sink.toml` | analog | the sink core: DRC, LVS, extraction and the zout row |
+| `signoff/elmis.toml` | models | every row of `signoff/elmis.limits.toml` and the project's own rows, with the drawn blocks extracted, and the planted faults `vrr_enable_inverted` (idd), `ng_diode_half` (cal_time, model) and `cal_ignored_while_busy` (logic_failures) |
+| `signoff/elmis_dac.toml` | analog | the DAC array: DRC, LVS, extraction and the pulse row; fault `dac_drain_unstrapped` |
+| `signoff/elmis_sink.toml` | analog | the sink core: DRC, LVS, extraction and the zout row; fault `amp_inputs_swapped` |
 
 Each runs its benches at the tt, ss_cold and ff_hot corners. The last run gave SIGNOFF OPEN for
-elmis (the model, logic bench, flow and gain_err rows stand in `signoff/pending`) and SIGNOFF
-PASS for elmis_dac and elmis_sink.
+elmis, whose rows gain_err and agree stand unmet in `signoff/pending` after three recorded
+attempts each, and SIGNOFF PASS for elmis_dac and elmis_sink.
 
 ## Use
 
-Two commands do the whole set-up on a fresh machine of this project's kind (ngspice, Icarus,
-Magic, Netgen, KLayout, the SKY130 kit and `signoff` installed):
+The machine needs ngspice with d_cosim and Icarus, Yosys, OpenROAD and the stock flow under
+`$FLOW_HOME`, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT` and `signoff`.
 
 ```
-make system    # builds the logic for d_cosim and runs the whole circuit at tt
-make test      # the logic test, the d_cosim smoke test and the measurement tests
+make all       # logic for d_cosim, model and logic benches, layouts, synthesised netlist
+make test      # logic, d_cosim, measurement, model, flow-report and idd tests
+make system    # the whole circuit at tt
 ```
 
 `bash .ci/run` builds everything, runs the tests and the whole sign-off of every
-configuration, and prints the pending list. It takes about 20 minutes on 8 cores. `make BENCH CORNER=ss_cold` runs one bench at one corner (system, elem8, pulse,
-idd, loop, zout, and the block benches bias, comp, integ and lshv).
+configuration, and prints the pending list. It takes about RUN_MINUTES minutes on 8 cores.
+`make BENCH CORNER=ss_cold` runs one bench at one corner (system, elem8, pulse, idd, loop,
+zout, model, agree, logic, flow, and the block benches bias, comp, integ and lshv). `make
+plots` draws the datasheet's plots from the run folders of the last `signoff run`, and
+installs gnuplot from the distribution if it is missing.
 
 ## Repository
 
@@ -166,8 +236,10 @@ idd, loop, zout, and the block benches bias, comp, integ and lshv).
 |---|---|
 | spice | one subcircuit a file, with the reason for each size beside the device |
 | rtl | elmis_ctrl.sv and its d_cosim wrapper |
-| tb | ngspice decks, the system stimulus generator (tb/system_stim.tcl writes tb/system_stim.inc), the crossing configuration and its table writer |
+| model | the real-number model around elmis_ctrl, and the testbench that the model and agree benches run |
+| tb | ngspice decks, the command benches (model, agree, logic, idd), the system stimulus generator (tb/system_stim.tcl writes tb/system_stim.inc), the crossing configuration and its table writer |
+| flow | the stock OpenROAD flow's configuration, SDC and hooks for elmis_ctrl, the flow bench and the SPICE netlist writer |
 | layout | one Magic script for each drawn block, and the PNG writer |
 | signoff | the three configurations, the copies of the locked limits, the pending list |
-| doc | design review, crossing runs, notes on design failures, layout pictures |
-| tests | logic test, d_cosim smoke test, measurement tests, planted faults |
+| doc | datasheet, design review, crossing runs, notes on design failures, plots and their generator |
+| tests | logic, d_cosim, measurement, model, flow and idd tests, their cases, planted faults |
