@@ -21,17 +21,17 @@ build/rtl/elmis_ctrl.vvp: rtl/elmis_ctrl_cosim.sv $(RTL_SOURCES)
 # what the logic bench runs
 logic-bench: build/logic/logic_tb.vvp build/logic/reset_tb.vvp
 
-build/logic/logic_tb.vvp: tb/logic_tb.sv $(MODEL_SOURCES) $(RTL_SOURCES)
+build/logic/logic_tb.vvp: tb/logic_tb.sv tests/logic/reference_search.svh $(MODEL_SOURCES) $(RTL_SOURCES)
 	mkdir -p build/logic
-	iverilog $(RTL_FLAGS) -Wall -s logic_tb -o $@ tb/logic_tb.sv $(MODEL_SOURCES) $(RTL_SOURCES)
+	iverilog $(RTL_FLAGS) -Wall -I tests/logic -s logic_tb -o $@ tb/logic_tb.sv $(MODEL_SOURCES) $(RTL_SOURCES)
 
 build/logic/reset_tb.vvp: tb/reset_tb.sv $(RTL_SOURCES)
 	mkdir -p build/logic
 	iverilog $(RTL_FLAGS) -Wall -s reset_tb -o $@ tb/reset_tb.sv $(RTL_SOURCES)
 
-build/rtl/elmis_ctrl_tb.vvp: tests/logic/elmis_ctrl_tb.sv $(RTL_SOURCES)
+build/rtl/elmis_ctrl_tb.vvp: tests/logic/elmis_ctrl_tb.sv tests/logic/reference_search.svh $(RTL_SOURCES)
 	mkdir -p build/rtl
-	iverilog $(RTL_FLAGS) -Wall -s elmis_ctrl_tb -o $@ tests/logic/elmis_ctrl_tb.sv $(RTL_SOURCES)
+	iverilog $(RTL_FLAGS) -Wall -I tests/logic -s elmis_ctrl_tb -o $@ tests/logic/elmis_ctrl_tb.sv $(RTL_SOURCES)
 
 # the real-number model's testbench, which the model and agree benches run
 model: build/model/elmis_model_tb.vvp

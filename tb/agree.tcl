@@ -87,7 +87,7 @@ proc print_figure {name value} {
 }
 
 proc main {} {
-    set directory [model::setting SIGNOFF_DIR]
+    set directory [spice::setting SIGNOFF_DIR]
     set root $model::root
 
     # ctrl.inc names the co-simulated logic through $ROOT, which only signoff's own decks replace
@@ -95,18 +95,18 @@ proc main {} {
     if {![file exists $ctrl]} {
         error "$ctrl is missing (make rtl builds it)"
     }
-    set include [model::read_text [file join $root tb ctrl.inc]]
-    model::write_text [file join $directory ctrl.inc] [string map [list {$ROOT} $root] $include]
+    set include [spice::read_text [file join $root tb ctrl.inc]]
+    spice::write_text [file join $directory ctrl.inc] [string map [list {$ROOT} $root] $include]
 
     set parameters [model::block_parameters $directory]
 
-    set header [model::setting SIGNOFF_HEADER]
-    set netlist [model::setting SIGNOFF_NETLIST]
+    set header [spice::setting SIGNOFF_HEADER]
+    set netlist [spice::setting SIGNOFF_NETLIST]
     set kit [file join $directory kit_cells.spice]
     set deck [system_deck $header $netlist $kit]
     set deck [string map [list "$root/tb/ctrl.inc" [file join $directory ctrl.inc]] $deck]
-    model::write_text [file join $directory system.sp] $deck
-    set log [model::run_ngspice $directory system.sp]
+    spice::write_text [file join $directory system.sp] $deck
+    set log [spice::run $directory system.sp]
 
     if {[model::result [model::read_results $log] err] != 0} {
         error "the transistor calibration ended with err"

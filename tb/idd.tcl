@@ -2,12 +2,6 @@
 # then the synthesised elmis_ctrl at transistor level in parts, idle with clk running
 source [file join [file dirname [info script]] idd_lib.tcl]
 
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
 
 # parts small enough for about 2 GB each, since every kit transistor carries its own models
 set max_cells 250
@@ -21,16 +15,16 @@ set stop [expr {$settle + $periods * $idd::period}]
 proc main {} {
     global max_cells max_transistors settle periods stop
     set root $idd::root
-    set directory [setting SIGNOFF_DIR]
-    set header [setting SIGNOFF_HEADER]
-    set netlist [setting SIGNOFF_NETLIST]
-    set vdd [setting SIGNOFF_VDD]
-    set library [file join [setting PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd]
+    set directory [spice::setting SIGNOFF_DIR]
+    set header [spice::setting SIGNOFF_HEADER]
+    set netlist [spice::setting SIGNOFF_NETLIST]
+    set vdd [spice::setting SIGNOFF_VDD]
+    set library [file join [spice::setting PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd]
 
     # hsa keeps the parse of the kit's binned models linear in the transistor count
     set init [file join $directory .spiceinit]
     if {![file exists $init]} {
-        idd::write_text $init "set ngbehavior=hsa\nset num_threads=1\n"
+        spice::write_text $init "set ngbehavior=hsa\nset num_threads=1\n"
     }
 
     set kit [idd::read_kit [file join $library spice sky130_fd_sc_hd.spice]]
@@ -39,13 +33,13 @@ proc main {} {
     # kit cells of both decks
     set used [lsort -unique [concat sky130_fd_sc_hd__buf_2 [lmap entry $cells {lindex $entry 1}]]]
     set kit_file [file join $directory kit_cells.spice]
-    idd::write_text $kit_file [join [lmap cell $used {dict get $kit $cell text}] ""]
+    spice::write_text $kit_file [join [lmap cell $used {dict get $kit $cell text}] ""]
 
     # analog deck
-    set deck [split [idd::read_text [file join $root tb idd.sp]] \n]
+    set deck [split [spice::read_text [file join $root tb idd.sp]] \n]
     set text "[lindex $deck 0]\n\n.include $header\n.include $netlist\n.include $kit_file\n"
     append text [string map [list {$ROOT} $root] [join [lrange $deck 1 end] \n]]
-    idd::write_text [file join $directory analog.sp] $text
+    spice::write_text [file join $directory analog.sp] $text
     set analog [idd::read_figures [idd::run_ngspice $directory analog.sp]]
     set analog_ua [idd::figure $analog supply_ua "the analog deck"]
     set delivered_ua [idd::figure $analog delivered_ua "the analog deck"]
@@ -65,7 +59,7 @@ proc main {} {
     }
     set log [file join $directory idle.log]
     set status [catch {exec vvp -n $vvp +vcd=$vcd >& $log} message]
-    set text [idd::read_text $log]
+    set text [spice::read_text $log]
     if {$status || [regexp -line {^(FATAL|ERROR|VVP error)} $text] || ![regexp {idle from} $text]} {
         error "the gate-level run failed (see $log): $message"
     }
@@ -101,7 +95,7 @@ proc main {} {
         set part_directory [file join $directory $name]
         file mkdir $part_directory
         file copy -force [file join $directory .spiceinit] $part_directory
-        idd::write_text [file join $part_directory $name.sp] $text
+        spice::write_text [file join $part_directory $name.sp] $text
         set log [idd::run_ngspice $part_directory $name.sp]
 
         # every net the part drives must sit at its idle level at the end

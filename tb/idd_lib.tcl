@@ -1,4 +1,5 @@
 # procedures of the idd bench (tb/idd.tcl) and of its tests (tests/idd/run.tcl)
+source [file join [file dirname [file normalize [info script]]] spice_lib.tcl]
 
 namespace eval idd {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -27,27 +28,13 @@ proc idd::is_number {text} {
     expr {[string is double -strict $text] && [regexp -nocase {^[-+0-9.e]+$} $text]}
 }
 
-proc idd::read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
-proc idd::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 # port list and transistor count of every subcircuit of a kit library
 proc idd::read_kit {path} {
     set kit [dict create]
     set current ""
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [spice::read_text $path] \n] {
         if {[regexp {^\.subckt\s+(\S+)\s+(.*?)\s*$} $line -> name ports]} {
             set current $name
             dict set kit $name [dict create ports $ports transistors 0 text ""]
@@ -71,7 +58,7 @@ proc idd::read_kit {path} {
 proc idd::read_netlist {path kit} {
     set cells {}
     set ports ""
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [spice::read_text $path] \n] {
         if {[regexp {^\.SUBCKT\s+elmis_ctrl\s+(.*?)\s*$} $line -> ports]} {
             continue
         }
@@ -228,7 +215,7 @@ proc idd::read_vcd {path} {
     set levels [dict create]
     set toggled [dict create]
     set phase header
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [spice::read_text $path] \n] {
         set line [string trim $line]
         if {$line eq ""} {
             continue
@@ -343,7 +330,7 @@ proc idd::average_over_periods {times values start period count} {
 proc idd::read_wrdata {path} {
     set times {}
     set values {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [spice::read_text $path] \n] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 0} {
             continue
@@ -381,27 +368,9 @@ proc idd::figure {figures name source} {
     return [dict get $figures $name]
 }
 
-# ngspice in the run folder; an error, an aborted analysis or a failed measure fails
+# ngspice in the run folder; a failed measure fails too
 proc idd::run_ngspice {directory deck} {
-    set log [file rootname $deck].log
-    set here [pwd]
-    cd $directory
-    set status [catch {exec ngspice -b $deck >& $log} message]
-    cd $here
-    set path [file join $directory $log]
-    if {![file exists $path]} {
-        error "ngspice left no log for $deck: $message"
-    }
-    set text [read_text $path]
-    if {$status} {
-        error "ngspice failed on $deck (see $path): $message"
-    }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\M|doAnalyses:|aborted|failed|timestep too small|singular matrix|no such vector} $line]} {
-            error "ngspice reported on $deck (see $path): [string trim $line]"
-        }
-    }
-    return $text
+    spice::run $directory $deck {failed {no such vector}}
 }
 
 # Deck of one part: its cells on a supply of their own, every input from another part held

@@ -7,7 +7,7 @@ proc print_figure {name value} {
 }
 
 proc main {} {
-    set directory [model::setting SIGNOFF_DIR]
+    set directory [spice::setting SIGNOFF_DIR]
     set seed 1
     if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
         set seed $::env(SIGNOFF_SEED)
@@ -29,7 +29,7 @@ proc main {} {
 
     # node o armed on its dump node at vddh instead of vrr
     set dumped $parameters
-    set vddh [model::setting SIGNOFF_VDDH]
+    set vddh [spice::setting SIGNOFF_VDDH]
     foreach name [dict keys $parameters o_arm_*] {
         dict set dumped $name $vddh
     }

@@ -1,4 +1,5 @@
 # procedures shared by tb/model.tcl and tb/agree.tcl
+source [file join [file dirname [file normalize [info script]]] spice_lib.tcl]
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -19,25 +20,8 @@ namespace eval model {
     variable window 0.8e-6
 }
 
-proc model::setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
 
-proc model::read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
-proc model::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 # subcircuits copied from a kit library, in the order asked
 proc model::kit_cells {library names} {
@@ -67,35 +51,13 @@ proc model::kit_cells {library names} {
 }
 
 proc model::kit_library {} {
-    set library [file join [setting PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set library [file join [spice::setting PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     if {![file readable $library]} {
         error "cannot read the kit's cell library $library"
     }
     return $library
 }
 
-# ngspice in the run folder; the log is returned, and an error or an aborted analysis fails
-proc model::run_ngspice {directory deck} {
-    set log [file rootname $deck].log
-    set here [pwd]
-    cd $directory
-    set status [catch {exec ngspice -b $deck >& $log} message]
-    cd $here
-    set path [file join $directory $log]
-    if {![file exists $path]} {
-        error "ngspice left no log for $deck: $message"
-    }
-    set text [read_text $path]
-    if {$status} {
-        error "ngspice failed on $deck (see $path): $message"
-    }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\M|doAnalyses:|aborted|failed!|timestep too small|singular matrix} $line]} {
-            error "ngspice reported on $deck (see $path): [string trim $line]"
-        }
-    }
-    return $text
-}
 
 # lines "result_NAME = VALUE" of a log
 proc model::read_results {text} {
@@ -485,21 +447,21 @@ proc model::derive_parameters {blocks comparator} {
 
 # both decks of one run, in the run folder; the comparator deck takes vt and the slope from the first
 proc model::block_parameters {directory} {
-    set header [setting SIGNOFF_HEADER]
-    set netlist [setting SIGNOFF_NETLIST]
+    set header [spice::setting SIGNOFF_HEADER]
+    set netlist [spice::setting SIGNOFF_NETLIST]
     set kit [file join $directory kit_cells.spice]
-    write_text $kit [kit_cells [kit_library] {sky130_fd_sc_hd__buf_2}]
+    spice::write_text $kit [kit_cells [kit_library] {sky130_fd_sc_hd__buf_2}]
 
-    write_text [file join $directory blocks.sp] [blocks_deck $header $netlist $kit [setting SIGNOFF_VDD] [setting SIGNOFF_VDDH]]
-    set blocks [read_results [run_ngspice $directory blocks.sp]]
+    spice::write_text [file join $directory blocks.sp] [blocks_deck $header $netlist $kit [spice::setting SIGNOFF_VDD] [spice::setting SIGNOFF_VDDH]]
+    set blocks [read_results [spice::run $directory blocks.sp]]
 
     # the static trip lies below what the ramp had reached when cmp rose
     set vt [result $blocks vt_restore]
     set high [expr {[pedestal_ramp $blocks [result $blocks t_cmp]] - $vt + 1e-3}]
     set ibn [expr {abs([result $blocks ibn])}]
-    write_text [file join $directory comp.sp] \
-        [comp_deck $header $netlist $kit [setting SIGNOFF_VDD] $vt $ibn [expr {$high - 14e-3}] $high]
-    set comparator [read_results [run_ngspice $directory comp.sp]]
+    spice::write_text [file join $directory comp.sp] \
+        [comp_deck $header $netlist $kit [spice::setting SIGNOFF_VDD] $vt $ibn [expr {$high - 14e-3}] $high]
+    set comparator [read_results [spice::run $directory comp.sp]]
 
     return [derive_parameters $blocks $comparator]
 }
@@ -523,7 +485,7 @@ proc model::write_parameters {path parameters first_line} {
         }
         append text [format "%s %.10g\n" $name [dict get $parameters $name]]
     }
-    write_text $path $text
+    spice::write_text $path $text
 }
 
 # the same parameters with the design currents, no comparator noise
@@ -571,7 +533,7 @@ proc model::run_model {directory name parameters nominal arguments} {
     write_parameters $nominal_params $nominal "written by tb/model_lib.tcl: the block parameters with the design currents"
     set log [file join $directory $name.log]
     set status [catch {exec vvp -n [testbench] +params=$params +nominal=$nominal_params {*}$arguments >& $log} message]
-    set text [read_text $log]
+    set text [spice::read_text $log]
     if {$status || [regexp -line {^(FATAL|ERROR|VVP error)} $text]} {
         error "the model run $name failed (see $log): $message"
     }

@@ -31,11 +31,11 @@ proc fails {script} {
 
 # tcl procedures
 
-set results [model::read_results [model::read_text [file join $cases results.log]]]
+set results [model::read_results [spice::read_text [file join $cases results.log]]]
 check read_results_values {[dict get $results i_out_0] == 1.1785606740e-08 && [dict get $results t_int] == 2.1016980000e-06}
 check read_results_only_results {[dict size $results] == 4} "read [dict keys $results]"
-check read_results_garbled {[fails {model::read_results [model::read_text [file join $cases results_garbled.log]]}]}
-check read_results_twice {[fails {model::read_results [model::read_text [file join $cases results_twice.log]]}]}
+check read_results_garbled {[fails {model::read_results [spice::read_text [file join $cases results_garbled.log]]}]}
+check read_results_twice {[fails {model::read_results [spice::read_text [file join $cases results_twice.log]]}]}
 check result_missing {[fails {model::result $results c_joined}]}
 
 check read_figures_values {[dict get [model::read_figures "cal_time_us = 784.950\nerr = 0\nnote here\n"] cal_time_us] == 784.95}
@@ -48,15 +48,15 @@ check kit_cells_missing {[fails {model::kit_cells [file join $cases cells.spice]
 check kit_cells_kit {[string match ".subckt sky130_fd_sc_hd__buf_2 *.ends*" [model::kit_cells [model::kit_library] {sky130_fd_sc_hd__buf_2}]]}
 
 file copy -force [file join $cases good.sp] [file join $cases broken.sp] $work
-check run_ngspice_good {[dict get [model::read_results [model::run_ngspice $work good.sp]] a] == 1.5}
-check run_ngspice_broken {[fails {model::run_ngspice $work broken.sp}]}
-check run_ngspice_missing {[fails {model::run_ngspice $work none.sp}]}
+check run_ngspice_good {[dict get [model::read_results [spice::run $work good.sp]] a] == 1.5}
+check run_ngspice_broken {[fails {spice::run $work broken.sp}]}
+check run_ngspice_missing {[fails {spice::run $work none.sp}]}
 
 # the system deck's levels against the model's, the largest difference first and last
-set system [model::read_system [model::read_text [file join $cases system.log]]]
+set system [model::read_system [spice::read_text [file join $cases system.log]]]
 check read_system_values {[dict get $system cal_time_us] == 778.303 && [dict get $system stored 11] == 4109 \
     && [dict get $system levels 255] == 255.01 && [dict size [dict get $system levels]] == 16}
-check read_system_garbled {[fails {model::read_system [model::read_text [file join $cases system_garbled.log]]}]}
+check read_system_garbled {[fails {model::read_system [spice::read_text [file join $cases system_garbled.log]]}]}
 check read_system_no_time {[fails {model::read_system "level_1 = 1.0\n"}]}
 proc model_levels {changes} {
     set figures [dict create]
@@ -72,7 +72,7 @@ lassign [model::level_differences [dict get $system levels] [model_levels {1 1.3
 check differences_first {[near $largest 0.30 1e-9] && [near [dict get $differences 1] -0.30 1e-9] && [near [dict get $differences 255] -0.19 1e-9]}
 lassign [model::level_differences [dict get $system levels] [model_levels {1 1.2 255 254.61}]] largest differences
 check differences_last {[near $largest 0.40 1e-9] && [near [dict get $differences 255] 0.40 1e-9]}
-check differences_missing {[fails {model::level_differences [dict get [model::read_system [model::read_text [file join $cases system_short.log]]] levels] [model_levels {}]}]}
+check differences_missing {[fails {model::level_differences [dict get [model::read_system [spice::read_text [file join $cases system_short.log]]] levels] [model_levels {}]}]}
 check differences_model_missing {[fails {model::level_differences [dict get $system levels] [dict remove [model_levels {}] level_128]}]}
 
 # block results with round numbers, and what each parameter must come to by hand
@@ -155,10 +155,10 @@ proc run_check {name parameters args} {
     set path [file join $work $name.params]
     model::write_parameters $path $parameters "test parameters"
     set log [file join $work $name.log]
-    if {[catch {exec vvp -n $vvp_check +params=$path {*}$args >& $log}] || [regexp -line {^FATAL} [model::read_text $log]]} {
+    if {[catch {exec vvp -n $vvp_check +params=$path {*}$args >& $log}] || [regexp -line {^FATAL} [spice::read_text $log]]} {
         error "model check $name failed, see $log"
     }
-    return [model::read_figures [model::read_text $log]]
+    return [model::read_figures [spice::read_text $log]]
 }
 
 proc weights_match {figures irst window} {
@@ -246,18 +246,18 @@ check model_level_all {[near [dict get $every set_current] [expr {$i_bleed * 0.9
 # parameter files that must stop the model
 set good [binary_parameters]
 foreach {name text} [list \
-    missing [string map {"cmp_noise 0\n" ""} [model::read_text [file join $work base.params]]] \
-    unknown "[model::read_text [file join $work base.params]]cmp_gain 3\n" \
-    twice "[model::read_text [file join $work base.params]]vr 2.0\n" \
-    garbled [string map {"vt 2.03\n" "vt 2.03 V\n"} [model::read_text [file join $work base.params]]] \
-    number [string map {"vt 2.03\n" "vt high\n"} [model::read_text [file join $work base.params]]]] {
+    missing [string map {"cmp_noise 0\n" ""} [spice::read_text [file join $work base.params]]] \
+    unknown "[spice::read_text [file join $work base.params]]cmp_gain 3\n" \
+    twice "[spice::read_text [file join $work base.params]]vr 2.0\n" \
+    garbled [string map {"vt 2.03\n" "vt 2.03 V\n"} [spice::read_text [file join $work base.params]]] \
+    number [string map {"vt 2.03\n" "vt high\n"} [spice::read_text [file join $work base.params]]]] {
     set path [file join $work bad_$name.params]
-    model::write_text $path $text
+    spice::write_text $path $text
     check params_$name {[catch {exec vvp -n $vvp_check +params=$path >& [file join $work bad_$name.log]}] \
-        || [regexp -line {^FATAL} [model::read_text [file join $work bad_$name.log]]]}
+        || [regexp -line {^FATAL} [spice::read_text [file join $work bad_$name.log]]]}
 }
 check params_unreadable {[catch {exec vvp -n $vvp_check +params=[file join $work none.params] >& [file join $work none.log]}] \
-    || [regexp -line {^FATAL} [model::read_text [file join $work none.log]]]}
+    || [regexp -line {^FATAL} [spice::read_text [file join $work none.log]]]}
 
 # the bench's own testbench: yield and worst level, with the worst first and last
 set vvp_bench [model::testbench]
@@ -272,7 +272,7 @@ proc run_bench {name parameters args} {
     if {[catch {exec vvp -n $vvp_bench +params=$path +nominal=$nominal {*}$args >& $log}]} {
         error "bench run $name failed, see $log"
     }
-    return [model::read_figures [model::read_text $log]]
+    return [model::read_figures [spice::read_text $log]]
 }
 
 set all [run_bench bench_binary [binary_parameters] +codes=all]
@@ -303,7 +303,7 @@ set nominal [file join $work bench_uncal.nominal.params]
 model::write_parameters $path $high "test parameters"
 model::write_parameters $nominal [binary_parameters] "test parameters"
 exec vvp -n $vvp_bench +params=$path +nominal=$nominal +codes=all >& [file join $work bench_uncal.log]
-set uncal [model::read_figures [model::read_text [file join $work bench_uncal.log]]]
+set uncal [model::read_figures [spice::read_text [file join $work bench_uncal.log]]]
 check bench_uncalibrated {[near [dict get $uncal inl_uncal_lsb] [expr {0.1 * 255}] 0.2] && [dict get $uncal worst_lsb] < 0.25} \
     "inl [dict get $uncal inl_uncal_lsb]"
 

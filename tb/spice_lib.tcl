@@ -1,0 +1,54 @@
+# procedures shared by the command benches (tb/model.tcl, tb/agree.tcl, tb/idd.tcl)
+
+namespace eval spice {}
+
+proc spice::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+proc spice::read_text {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spice::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# ngspice in the run folder; the log is returned, and an error or an aborted analysis fails,
+# as does any line that matches one of the caller's own patterns
+proc spice::run {directory deck {patterns {}}} {
+    set log [file rootname $deck].log
+    set here [pwd]
+    cd $directory
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    cd $here
+    set path [file join $directory $log]
+    if {![file exists $path]} {
+        error "ngspice left no log for $deck: $message"
+    }
+    set text [read_text $path]
+    if {$status} {
+        error "ngspice failed on $deck (see $path): $message"
+    }
+    set failure {^\s*error\M|doAnalyses:|aborted|failed!|timestep too small|singular matrix}
+    foreach pattern $patterns {
+        append failure |$pattern
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase $failure $line]} {
+            error "ngspice reported on $deck (see $path): [string trim $line]"
+        }
+    }
+    return $text
+}
