@@ -93,7 +93,7 @@ all, and the status word (rsel 15) says whether the last stim edge was granted.
 
 ## Results
 
-Every figure below is from one run of `bash .ci/run` on a clean clone (RUN_NAME), which runs
+Every figure below is from one run of `bash .ci/run` on a clean clone (commit ded6ee6, 28 minutes on 8 cores), which runs
 `signoff run` on each configuration in `signoff/`. The DAC array and the sink core are
 simulated from their extracted layouts (capacitance only), and the other blocks from their
 schematics. A row with seeds holds each of those fixed mismatch seeds at every corner, and its
@@ -111,7 +111,7 @@ and seed, and its comparator noise is an estimate from `.noise`.
 | zout: least output impedance at 6 uA, 0.8 to 3.0 V | transistors | 1 GOhm | | 2.13 | 1.69 | 1.78 | met |
 | pulse: 100 us full-scale charge against dc | transistors | 0.5 LSB | | 0.028 | 0.025 | 0.031 | met |
 | loop: worst phase margin, bleed alone to all on | transistors | 45 deg | | 61.5 | 62.9 | 58.5 | met |
-| idd: vdd plus vddh at full scale, logic idle at 10 MHz | transistors | 8 uA | | IDD_TOTAL | | | met |
+| idd: vdd plus vddh at full scale, logic idle at 10 MHz | transistors | 8 uA | | 3.97 | | | met |
 | yield: levels within 0.5 LSB of 256 (mean) | model | 95 % | 20 | 100 | 100 | 100 | met |
 | yield_stretch (mean) | model | 99 % | 20 | 100 | 100 | 100 | met (stretch) |
 | cal_time: calibration, start to done | model | 1000 us | | 778 | 792 | 762 | met |
@@ -142,7 +142,7 @@ The idd figure carries the synthesised elmis_ctrl at transistor level, idle afte
 clk at 10 MHz and stim high, simulated in 13 parts of at most 3,000 transistors whose inputs
 from the other parts are held at the idle levels of a gate-level Icarus run. One deck of all
 23,000 transistors passed 15 GB in ngspice, because every kit transistor carries its own copy
-of the binned models. The logic adds IDD_LOGIC uA, most of it the clock gate on the running
+of the binned models. The logic adds 0.12 uA, most of it the clock gate on the running
 clock. The sink's supply current at full scale is 3.85 uA.
 
 The element bench also prints how the measurement is made. Over its five seeds the window's
@@ -183,7 +183,7 @@ failures met on the way and their fixes are in `doc/notes/`, and the review of t
 
 | Block | Area | Wiring capacitance | pulse or zout, extracted (tt, ss_cold, ff_hot) |
 |---|---|---|---|
-| elmis_dac | 2,164 um2 (81.0 by 26.7 um) | 278 fF, of which 179 fF on ng and 6.7 fF on x | pulse 0.024, 0.027, 0.025 LSB |
+| elmis_dac | 2,164 um2 (81.0 by 26.7 um) | 278 fF, of which 179 fF on ng and 6.7 fF on x | pulse 0.021, 0.019, 0.023 LSB |
 | elmis_sink | 659 um2 (about 41 by 16 um) | 128 fF | zout 2.13, 1.64, 1.78 GOhm |
 
 The two blocks take 2,823 um2 against the plan's goal of 3,500 um2. The elements sit in two
@@ -224,7 +224,7 @@ make system    # the whole circuit at tt
 ```
 
 `bash .ci/run` builds everything, runs the tests and the whole sign-off of every
-configuration, and prints the pending list. It takes about RUN_MINUTES minutes on 8 cores.
+configuration, and prints the pending list. It takes about 28 minutes on 8 cores.
 `make BENCH CORNER=ss_cold` runs one bench at one corner (system, elem8, pulse, idd, loop,
 zout, model, agree, logic, flow, and the block benches bias, comp, integ and lshv). `make
 plots` draws the datasheet's plots from the run folders of the last `signoff run`, and
