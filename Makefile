@@ -1,6 +1,6 @@
 CONFIG := signoff/elmis.toml
 CORNER ?= tt
-BENCHES := system elem8 pulse idd loop zout model agree logic flow bias comp integ lshv
+BENCHES := system elem8 pulse idd loop zout agree logic flow bias comp integ lshv
 
 # every Icarus compile of elmis_ctrl; the kit's functional model stands for its clock gate
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog

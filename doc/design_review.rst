@@ -54,7 +54,7 @@ First review
      - serious
      - The logic gates its own clock when idle and stim steers without a clock.
      - ``idd`` row, with the synthesised logic at transistor level, idle with clk at 10 MHz,
-       simulated in 13 parts because one deck of its 23,000 kit transistors passed 15 GB in
+       simulated in 14 parts because one deck of its 23,000 kit transistors passed 15 GB in
        ngspice
    * - 6
      - X moved 50 mV between element 0 alone and full scale, shifting every element by 0.5 %.

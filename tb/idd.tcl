@@ -7,13 +7,16 @@ source [file join [file dirname [info script]] idd_lib.tcl]
 set max_cells 250
 set max_transistors 3000
 
+# parts simulated at once, about 2 GB each
+set together 3
+
 # settling, then 5 clock periods
 set settle 0.5e-6
 set periods 5
 set stop [expr {$settle + $periods * $idd::period}]
 
 proc main {} {
-    global max_cells max_transistors settle periods stop
+    global max_cells max_transistors together settle periods stop
     set root $idd::root
     set directory [spice::setting SIGNOFF_DIR]
     set header [spice::setting SIGNOFF_HEADER]
@@ -85,7 +88,8 @@ proc main {} {
         error "the first part does not hold the clock cells"
     }
 
-    set logic_ua 0.0
+    # decks of every part, then the parts a few at a time
+    set runs {}
     set number 0
     foreach part $parts {
         incr number
@@ -96,7 +100,24 @@ proc main {} {
         file mkdir $part_directory
         file copy -force [file join $directory .spiceinit] $part_directory
         spice::write_text [file join $part_directory $name.sp] $text
-        set log [idd::run_ngspice $part_directory $name.sp]
+        lappend runs [list $number $part $part_directory $name.sp $checked $numbers]
+    }
+    set logs [dict create]
+    for {set first 0} {$first < [llength $runs]} {incr first $together} {
+        set started {}
+        foreach run [lrange $runs $first [expr {$first + $together - 1}]] {
+            lassign $run number part part_directory deck
+            lappend started $number [spice::start $part_directory $deck] $part_directory $deck
+        }
+        foreach {number channel part_directory deck} $started {
+            dict set logs $number [spice::finish $channel $part_directory $deck $idd::failures]
+        }
+    }
+
+    set logic_ua 0.0
+    foreach run $runs {
+        lassign $run number part part_directory deck checked numbers
+        set log [dict get $logs $number]
 
         # every net the part drives must sit at its idle level at the end
         set finals [dict create]

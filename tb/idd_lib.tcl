@@ -155,7 +155,7 @@ proc idd::clock_cells {kit cells clock} {
 }
 
 # Cell indices in parts of at most max_cells cells and max_transistors transistors, the
-# clock cells together in the first part. Cells go in netlist order, which keeps the
+# clock cells alone in the first part. Cells go in netlist order, which keeps the
 # synthesised groups together.
 proc idd::partition {kit cells clock_cells max_cells max_transistors} {
     set first {}
@@ -167,8 +167,11 @@ proc idd::partition {kit cells clock_cells max_cells max_transistors} {
     if {[llength $first] > $max_cells || $count > $max_transistors} {
         error "the clock cells alone exceed a part ([llength $first] cells, $count transistors)"
     }
-    set parts {}
-    set part $first
+    # The clock part alone runs with fine time steps, so it holds nothing else. The other
+    # parts are static and take long steps.
+    set parts [list $first]
+    set part {}
+    set count 0
     set index 0
     foreach entry $cells {
         if {$index ni $clock_cells} {
@@ -369,8 +372,11 @@ proc idd::figure {figures name source} {
 }
 
 # ngspice in the run folder; a failed measure fails too
+variable idd::failures {failed {no such vector}}
+
 proc idd::run_ngspice {directory deck} {
-    spice::run $directory $deck {failed {no such vector}}
+    variable failures
+    spice::run $directory $deck $failures
 }
 
 # Deck of one part: its cells on a supply of their own, every input from another part held

@@ -25,15 +25,23 @@ proc spice::write_text {path text} {
     close $channel
 }
 
-# ngspice in the run folder; the log is returned, and an error or an aborted analysis fails,
-# as does any line that matches one of the caller's own patterns
-proc spice::run {directory deck {patterns {}}} {
-    set log [file rootname $deck].log
+# ngspice in the run folder, started in the background; spice::finish waits for it
+proc spice::start {directory deck} {
     set here [pwd]
     cd $directory
-    set status [catch {exec ngspice -b $deck >& $log} message]
+    set failed [catch {open |[list ngspice -b $deck >& [file rootname $deck].log] w} channel]
     cd $here
-    set path [file join $directory $log]
+    if {$failed} {
+        error "cannot start ngspice on $deck: $channel"
+    }
+    return $channel
+}
+
+# The log is returned, and an error or an aborted analysis fails, as does any line that
+# matches one of the caller's own patterns.
+proc spice::finish {channel directory deck {patterns {}}} {
+    set status [catch {close $channel} message]
+    set path [file join $directory [file rootname $deck].log]
     if {![file exists $path]} {
         error "ngspice left no log for $deck: $message"
     }
@@ -51,4 +59,8 @@ proc spice::run {directory deck {patterns {}}} {
         }
     }
     return $text
+}
+
+proc spice::run {directory deck {patterns {}}} {
+    finish [start $directory $deck] $directory $deck $patterns
 }

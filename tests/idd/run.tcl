@@ -76,6 +76,7 @@ set parts [idd::partition $kit $cells $clock 3 6]
 check "clock cells in the first part" {[lrange [lindex $parts 0] 0 1] eq "2 5"}
 check "parts within their limits" {$parts eq {{2 5} {0 1 3} 4}}
 idd::check_cover $parts [llength $cells]
+check "clock cells in a part of their own" {[idd::partition $kit $cells $clock 100 100] eq {{2 5} {0 1 3 4}}}
 check "parts by cell count" {[idd::partition $kit $cells $clock 2 100] eq {{2 5} {0 1} {3 4}}}
 fails "cell in two parts" {idd::check_cover {{2 5} {0 1 3} {4 3}} 6}
 fails "cell left out" {idd::check_cover {{2 5} {0 1 3}} 6}

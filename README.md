@@ -139,11 +139,12 @@ calibrations stored weights a few counts apart and their searches decided elemen
 way (`doc/notes/model-agreement.rst`).
 
 The idd figure carries the synthesised elmis_ctrl at transistor level, idle after reset with
-clk at 10 MHz and stim high, simulated in 13 parts of at most 3,000 transistors whose inputs
-from the other parts are held at the idle levels of a gate-level Icarus run. One deck of all
-23,000 transistors passed 15 GB in ngspice, because every kit transistor carries its own copy
-of the binned models. The logic adds 0.12 uA, most of it the clock gate on the running
-clock. The sink's supply current at full scale is 3.85 uA.
+clk at 10 MHz and stim high. It is simulated in 14 parts, the clock gate alone on the running
+clock and 13 static parts of at most 3,000 transistors, whose inputs from the other parts are
+held at the idle levels of a gate-level Icarus run. One deck of all 23,000 transistors passed
+15 GB in ngspice, because every kit transistor carries its own copy of the binned models. The
+logic adds 0.12 uA, of which 0.094 uA is the clock gate. The sink's supply current at full
+scale is 3.85 uA.
 
 The element bench also prints how the measurement is made. Over its five seeds the window's
 edges (rises of s_int_h and mute_h through half of vddh) lie within 0.1 ns of 800 ns, the
@@ -226,7 +227,8 @@ make system    # the whole circuit at tt
 `bash .ci/run` builds everything, runs the tests and the whole sign-off of every
 configuration, and prints the pending list. It takes about 28 minutes on 8 cores.
 `make BENCH CORNER=ss_cold` runs one bench at one corner (system, elem8, pulse, idd, loop,
-zout, model, agree, logic, flow, and the block benches bias, comp, integ and lshv). `make
+zout, agree, logic, flow, and the block benches bias, comp, integ and lshv; the model bench
+runs with `signoff sim signoff/elmis.toml model`). `make
 plots` draws the datasheet's plots from the run folders of the last `signoff run`, and
 installs gnuplot from the distribution if it is missing.
 
