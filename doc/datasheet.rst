@@ -232,7 +232,7 @@ Every bit reads 0 after reset, and bits 0 and 1 stay 0 until the first stim edge
 Electrical characteristics
 --------------------------
 
-The figures below come from one run of ``bash .ci/run`` on a clean clone (commit ded6ee6, 28 minutes on 8 cores), which
+The figures below come from one run of ``bash .ci/run`` on a clean clone (commit bf0f701, 26 minutes on 8 cores), which
 runs ``signoff run signoff/elmis.toml`` at the corners tt (1.8 V, 27 C, vddh 3.3 V), ss_cold
 (1.62 V, 0 C, vddh 3.0 V, passives high) and ff_hot (1.98 V, 70 C, vddh 3.6 V, passives low).
 The DAC array and the sink core are simulated from their extracted layouts (capacitance only)

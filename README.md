@@ -93,7 +93,7 @@ all, and the status word (rsel 15) says whether the last stim edge was granted.
 
 ## Results
 
-Every figure below is from one run of `bash .ci/run` on a clean clone (commit ded6ee6, 28 minutes on 8 cores), which runs
+Every figure below is from one run of `bash .ci/run` on a clean clone (commit bf0f701, 26 minutes on 8 cores), which runs
 `signoff run` on each configuration in `signoff/`. The DAC array and the sink core are
 simulated from their extracted layouts (capacitance only), and the other blocks from their
 schematics. A row with seeds holds each of those fixed mismatch seeds at every corner, and its
@@ -225,7 +225,7 @@ make system    # the whole circuit at tt
 ```
 
 `bash .ci/run` builds everything, runs the tests and the whole sign-off of every
-configuration, and prints the pending list. It takes about 28 minutes on 8 cores.
+configuration, and prints the pending list. It takes about 26 minutes on 8 cores.
 `make BENCH CORNER=ss_cold` runs one bench at one corner (system, elem8, pulse, idd, loop,
 zout, agree, logic, flow, and the block benches bias, comp, integ and lshv; the model bench
 runs with `signoff sim signoff/elmis.toml model`). `make
