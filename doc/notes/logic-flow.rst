@@ -6,13 +6,15 @@ Run time
 
 At 40 % utilisation the stock flow took 18.6 minutes on one core, most of it in detailed
 routing. A larger core and a reserve on met1 in global routing (``flow/elmis_ctrl/fastroute.tcl``)
-halved the routing passes, and the flow now takes 7 to 10 minutes. Detailed routing varies
-between 258 and 414 s from run to run, for example when a pass repairs an antenna.
+halved the routing passes, and the flow now takes 7 to 10 minutes (``signoff sim
+signoff/elmis.toml flow`` runs while the flow was set up). Detailed routing varies between 258
+and 414 s from run to run, for example when a pass repairs an antenna.
 
 Slew at the slow corner
 -----------------------
 
-The flow bench prints ``electrical_violations``, the slew, capacitance and fanout violations
+Every figure below is from the flow bench in the clean run of commit bf0f701. The flow bench
+prints ``electrical_violations``, the slew, capacitance and fanout violations
 that OpenSTA reports on the routed design, beside the row figures. Four remain at the slow
 corner: a nor4_1 drives s_elec with a 2.07 ns slew against the library's 1.5 ns limit. The
 repair step skips that net, because stim is a clock in the SDC and its logic towards s_elec is

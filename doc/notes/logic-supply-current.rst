@@ -18,7 +18,7 @@ operating point cannot tell which state a holding latch is in, and each part mus
 10 % of vdd of those levels. Each part's current is averaged over five whole clock periods
 after 0.5 us.
 
-At tt the logic draws 0.118 uA, of which 0.094 uA is the clock gate, against OpenSTA's 0.55 uA
+In the idd bench of the clean run of commit bf0f701 the logic draws 0.118 uA at tt, of which 0.094 uA is the clock gate, against OpenSTA's 0.55 uA
 from the typical Liberty (``flow`` bench), whose leakage is about 30 times the transistor
 models' figure. The logic's outputs are zero in this state, because its weights are not
 calibrated, so the analog deck drives the full-scale set itself.
