@@ -2,12 +2,11 @@
 # then the synthesised elmis_ctrl at transistor level in parts, idle with clk running
 source [file join [file dirname [info script]] idd_lib.tcl]
 
-
 # parts small enough for about 2 GB each, since every kit transistor carries its own models
 set max_cells 250
 set max_transistors 3000
 
-# parts simulated at once, about 2 GB each
+# parts simulated at once
 set together 3
 
 # settling, then 5 clock periods
