@@ -7,6 +7,7 @@ KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 RTL_SOURCES := rtl/elmis_ctrl.sv
 RTL_FLAGS := -g2012 -DFUNCTIONAL -DUNIT_DELAY= -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
 MODEL_SOURCES := model/elmis_model.sv
+LOGIC_INCLUDES := tests/logic/shared_cases.svh tests/logic/reference_search.svh
 
 .PHONY: all rtl stimulus layout layout-png crossings test test-logic test-cosim test-measure test-model test-flow test-idd netlist logic-bench model signoff plots pending clean $(BENCHES)
 
@@ -21,7 +22,7 @@ build/rtl/elmis_ctrl.vvp: rtl/elmis_ctrl_cosim.sv $(RTL_SOURCES)
 # what the logic bench runs
 logic-bench: build/logic/logic_tb.vvp build/logic/reset_tb.vvp
 
-build/logic/logic_tb.vvp: tb/logic_tb.sv tests/logic/reference_search.svh $(MODEL_SOURCES) $(RTL_SOURCES)
+build/logic/logic_tb.vvp: tb/logic_tb.sv $(LOGIC_INCLUDES) $(MODEL_SOURCES) $(RTL_SOURCES)
 	mkdir -p build/logic
 	iverilog $(RTL_FLAGS) -Wall -I tests/logic -s logic_tb -o $@ tb/logic_tb.sv $(MODEL_SOURCES) $(RTL_SOURCES)
 
@@ -29,7 +30,7 @@ build/logic/reset_tb.vvp: tb/reset_tb.sv $(RTL_SOURCES)
 	mkdir -p build/logic
 	iverilog $(RTL_FLAGS) -Wall -s reset_tb -o $@ tb/reset_tb.sv $(RTL_SOURCES)
 
-build/rtl/elmis_ctrl_tb.vvp: tests/logic/elmis_ctrl_tb.sv tests/logic/reference_search.svh $(RTL_SOURCES)
+build/rtl/elmis_ctrl_tb.vvp: tests/logic/elmis_ctrl_tb.sv $(LOGIC_INCLUDES) $(RTL_SOURCES)
 	mkdir -p build/rtl
 	iverilog $(RTL_FLAGS) -Wall -I tests/logic -s elmis_ctrl_tb -o $@ tests/logic/elmis_ctrl_tb.sv $(RTL_SOURCES)
 
