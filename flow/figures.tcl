@@ -1,15 +1,6 @@
-# Figures from the stock flow's reports. Each proc raises an error where a report
-# is missing or cannot be read.
-
-proc read_report {path} {
-  if {![file isfile $path]} {
-    error "missing report $path"
-  }
-  set file [open $path]
-  set text [read $file]
-  close $file
-  return $text
-}
+# Figures from the stock flow's reports, read with spice::read_text. Each proc raises an
+# error where a report is missing or cannot be read.
+source [file join [file dirname [file normalize [info script]]] .. tb spice_lib.tcl]
 
 # "figure NAME... VALUE" lines that flow/report.tcl prints, as a dict keyed by the names
 proc report_figures {text} {
@@ -87,4 +78,44 @@ proc drc_violations {text} {
     error "the DRC report holds no item list"
   }
   return [regexp -all {<item>} $text]
+}
+
+# Slew, capacitance and fanout violators that flow/report.tcl lists between "checks CORNER"
+# and "end checks CORNER" at each corner. A pin counts once at every corner where it
+# violates, and the pins listed under each check must be as many as OpenSTA counts.
+proc electrical_violations {text figures corners} {
+  set number {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
+  set lines [lmap line [split $text \n] {string trimright $line}]
+  set count 0
+  set pins {slew {} capacitance {} fanout {}}
+  foreach corner $corners {
+    set first [lsearch -all -exact $lines "checks $corner"]
+    set last [lsearch -all -exact $lines "end checks $corner"]
+    if {[llength $first] != 1 || [llength $last] != 1 || $last < $first} {
+      error "no single check report of the $corner corner"
+    }
+    set check ""
+    foreach line [lrange $lines $first+1 $last-1] {
+      if {$line eq "" || [regexp {^-+$} $line] || [regexp {^Pin\s+Limit\s+\w+\s+Slack$} $line]} {
+        continue
+      }
+      if {[regexp {^max (slew|capacitance|fanout)$} $line -> check]} {
+        continue
+      }
+      if {$check ne "" && [regexp "^(\\S+)\\s+$number\\s+$number\\s+-$number \\(VIOLATED\\)\$" $line -> pin]} {
+        dict lappend pins $check $pin
+        incr count
+        continue
+      }
+      error "unread line in the check report of the $corner corner: $line"
+    }
+  }
+  foreach check {slew capacitance fanout} {
+    set counted [count_value [report_figure $figures [list violators $check]] "the $check violator count"]
+    set listed [llength [lsort -unique [dict get $pins $check]]]
+    if {$listed != $counted} {
+      error "OpenSTA counts $counted $check violators, and the check reports list $listed"
+    }
+  }
+  return $count
 }

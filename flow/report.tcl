@@ -20,7 +20,18 @@ set ::clock_tree_built 1
 source $::env(ELMIS_SDC)
 
 puts "figure constrained [check_setup -verbose]"
-report_check_types -max_slew -max_capacitance -max_fanout -violators
+
+# Slew, capacitance and fanout violators at each corner. The markers tell an empty list
+# from a missing one, and OpenSTA's own counts over all corners check the lists.
+foreach corner [concat $::env(CORNERS) typical] {
+  sta::redirect_string_begin
+  report_check_types -corner $corner -max_slew -max_capacitance -max_fanout -violators
+  set violators [sta::redirect_string_end]
+  puts "checks $corner\n[string trim $violators \n]\nend checks $corner"
+}
+puts "figure violators slew [sta::max_slew_violation_count]"
+puts "figure violators capacitance [sta::max_capacitance_violation_count]"
+puts "figure violators fanout [sta::max_fanout_violation_count]"
 
 # worst slacks of the routed design
 foreach corner $::env(CORNERS) {
@@ -31,7 +42,6 @@ foreach corner $::env(CORNERS) {
 }
 
 puts "figure antenna [check_antennas]"
-puts "figure electrical [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count] + [sta::max_fanout_violation_count]}]"
 
 # Power at the typical corner while idle: the free clock runs and the gate is closed.
 # The pin events are no clocks here, and the gate's output is given no activity,

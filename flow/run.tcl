@@ -18,12 +18,13 @@ set reports [file join $work reports sky130hd elmis_ctrl base]
 set logs [file join $work logs sky130hd elmis_ctrl base]
 
 if {[catch {
-  set figures [report_figures [read_report [file join $logs run.log]]]
+  set report [spice::read_text [file join $logs run.log]]
+  set figures [report_figures $report]
   set slack [worst_slack $figures {slow fast}]
-  set routing [route_violations [read_report [file join $logs 5_2_route.json]]]
-  set drc [drc_violations [read_report [file join $reports 6_drc.lyrdb]]]
+  set routing [route_violations [spice::read_text [file join $logs 5_2_route.json]]]
+  set drc [drc_violations [spice::read_text [file join $reports 6_drc.lyrdb]]]
   set antenna [count_value [report_figure $figures antenna] "the antenna violation count"]
-  set electrical [count_value [report_figure $figures electrical] "the slew, capacitance and fanout violation count"]
+  set electrical [electrical_violations $report $figures {slow fast typical}]
   set power [report_figure $figures idle_power]
 } message]} {
   fail $message
@@ -31,7 +32,7 @@ if {[catch {
 
 puts "flow took [expr {[clock seconds] - $start}] s in $work"
 puts "slack_ns = [format %.3f $slack]"
-puts "violations = [expr {$routing + $drc + $antenna}]"
+puts "violations = [expr {$routing + $drc + $antenna + $electrical}]"
 puts "route_violations = $routing"
 puts "drc_violations = $drc"
 puts "antenna_violations = $antenna"

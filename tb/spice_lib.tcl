@@ -1,4 +1,4 @@
-# procedures shared by the command benches (tb/model.tcl, tb/agree.tcl, tb/idd.tcl)
+# procedures shared by the command benches (tb/model.tcl, tb/agree.tcl, tb/idd.tcl, flow/run.tcl)
 
 namespace eval spice {}
 

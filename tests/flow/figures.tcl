@@ -35,7 +35,7 @@ proc refuse {label script} {
 }
 
 proc slack_of {name} {
-  worst_slack [report_figures [read_report $::cases/$name]] {slow fast}
+  worst_slack [report_figures [spice::read_text $::cases/$name]] {slow fast}
 }
 
 # worst slack over both checks and both corners
@@ -50,29 +50,44 @@ refuse "slack: printed twice" {slack_of report_twice.log}
 refuse "slack: no report" {slack_of report_missing.log}
 
 # antenna count and power from the same report
-expect "antenna: clean" {count_value [report_figure [report_figures [read_report $cases/report_clean.log]] antenna] antenna} 0 0
-expect "antenna: two" {count_value [report_figure [report_figures [read_report $cases/report_swapped.log]] antenna] antenna} 2 0
-refuse "antenna: missing" {report_figure [report_figures [read_report $cases/report_no_antenna.log]] antenna}
+expect "antenna: clean" {count_value [report_figure [report_figures [spice::read_text $cases/report_clean.log]] antenna] antenna} 0 0
+expect "antenna: two" {count_value [report_figure [report_figures [spice::read_text $cases/report_swapped.log]] antenna] antenna} 2 0
+refuse "antenna: missing" {report_figure [report_figures [spice::read_text $cases/report_no_antenna.log]] antenna}
 refuse "antenna: negative" {count_value -1 antenna}
 refuse "antenna: a word" {count_value two antenna}
-expect "electrical: clean" {count_value [report_figure [report_figures [read_report $cases/report_clean.log]] electrical] electrical} 0 0
-expect "electrical: three" {count_value [report_figure [report_figures [read_report $cases/report_swapped.log]] electrical] electrical} 3 0
-expect "power: idle" {report_figure [report_figures [read_report $cases/report_clean.log]] idle_power} 9.95e-07 1e-12
+expect "power: idle" {report_figure [report_figures [spice::read_text $cases/report_clean.log]] idle_power} 9.95e-07 1e-12
+
+# slew, capacitance and fanout violators, once at each corner where a pin violates
+proc electrical_of {name} {
+  set text [spice::read_text $::cases/$name]
+  electrical_violations $text [report_figures $text] {slow fast typical}
+}
+
+expect "electrical: clean" {electrical_of report_clean.log} 0 0
+expect "electrical: four at slow and one at typical" {electrical_of report_violators.log} 5 0
+expect "electrical: two at fast and one at slow, in another order" {electrical_of report_violators_swapped.log} 3 0
+refuse "electrical: a corner's list is missing" {electrical_of report_violators_no_fast.log}
+refuse "electrical: a corner's list printed twice" {electrical_of report_violators_twice.log}
+refuse "electrical: a row split in two" {electrical_of report_violators_split.log}
+refuse "electrical: a row under no check" {electrical_of report_violators_no_heading.log}
+refuse "electrical: OpenSTA counts one more" {electrical_of report_violators_disagree.log}
+refuse "electrical: no OpenSTA count" {electrical_of report_violators_no_count.log}
+refuse "electrical: no report" {electrical_of report_missing.log}
 
 # routing violations, the last count after a repair
-expect "route: clean" {route_violations [read_report $cases/route_clean.json]} 0 0
-expect "route: repaired" {route_violations [read_report $cases/route_repaired.json]} 0 0
-expect "route: worsened" {route_violations [read_report $cases/route_worsened.json]} 5 0
-refuse "route: cut off" {route_violations [read_report $cases/route_cut.json]}
-refuse "route: no count" {route_violations [read_report $cases/route_no_count.json]}
-refuse "route: not a count" {route_violations [read_report $cases/route_garbled.json]}
+expect "route: clean" {route_violations [spice::read_text $cases/route_clean.json]} 0 0
+expect "route: repaired" {route_violations [spice::read_text $cases/route_repaired.json]} 0 0
+expect "route: worsened" {route_violations [spice::read_text $cases/route_worsened.json]} 5 0
+refuse "route: cut off" {route_violations [spice::read_text $cases/route_cut.json]}
+refuse "route: no count" {route_violations [spice::read_text $cases/route_no_count.json]}
+refuse "route: not a count" {route_violations [spice::read_text $cases/route_garbled.json]}
 
 # KLayout DRC items
-expect "drc: clean" {drc_violations [read_report $cases/drc_clean.lyrdb]} 0 0
-expect "drc: two" {drc_violations [read_report $cases/drc_two.lyrdb]} 2 0
-refuse "drc: cut off" {drc_violations [read_report $cases/drc_cut.lyrdb]}
-refuse "drc: no item list" {drc_violations [read_report $cases/drc_no_items.lyrdb]}
-refuse "drc: no report" {drc_violations [read_report $cases/drc_missing.lyrdb]}
+expect "drc: clean" {drc_violations [spice::read_text $cases/drc_clean.lyrdb]} 0 0
+expect "drc: two" {drc_violations [spice::read_text $cases/drc_two.lyrdb]} 2 0
+refuse "drc: cut off" {drc_violations [spice::read_text $cases/drc_cut.lyrdb]}
+refuse "drc: no item list" {drc_violations [spice::read_text $cases/drc_no_items.lyrdb]}
+refuse "drc: no report" {drc_violations [spice::read_text $cases/drc_missing.lyrdb]}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0 || $passed == 0}]
