@@ -9,9 +9,9 @@ RTL_FLAGS := -g2012 -DFUNCTIONAL -DUNIT_DELAY= -l $(KIT_VERILOG)/primitives.v -l
 MODEL_SOURCES := model/elmis_model.sv
 LOGIC_INCLUDES := tests/logic/shared_cases.svh tests/logic/reference_search.svh
 
-.PHONY: all rtl stimulus layout layout-png crossings test test-logic test-cosim test-measure test-model test-flow test-idd netlist logic-bench model signoff plots pending clean $(BENCHES)
+.PHONY: all rtl stimulus layout layout-png crossings test test-logic test-cosim test-measure test-model test-flow test-idd netlist logic-bench idd-bench model signoff plots pending clean $(BENCHES)
 
-all: rtl stimulus layout model logic-bench netlist
+all: rtl stimulus layout model logic-bench netlist idd-bench
 
 rtl: build/rtl/elmis_ctrl.vvp
 
@@ -48,6 +48,13 @@ netlist: build/flow/elmis_ctrl.spice
 
 build/flow/elmis_ctrl.spice: $(RTL_SOURCES) flow/netlist.tcl flow/orfs.tcl flow/elmis_ctrl/config.mk flow/elmis_ctrl/constraint.sdc
 	tclsh flow/netlist.tcl $@
+
+# the idd bench's gate-level idle run, on the same synthesis
+idd-bench: build/idd/idle_tb.vvp
+
+build/idd/idle_tb.vvp: tb/idd_idle_tb.sv build/flow/elmis_ctrl.spice
+	mkdir -p build/idd
+	iverilog $(RTL_FLAGS) -s idd_idle_tb -o $@ tb/idd_idle_tb.sv build/flow/synth/results/sky130hd/elmis_ctrl/base/1_2_yosys.v
 
 tb/system_stim.inc: tb/system_stim.tcl
 	tclsh tb/system_stim.tcl

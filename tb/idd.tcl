@@ -47,18 +47,11 @@ proc main {} {
     set delivered_ua [idd::figure $analog delivered_ua "the analog deck"]
 
     # idle state of the gate-level netlist
-    set verilog [file join $root build flow synth results sky130hd elmis_ctrl base 1_2_yosys.v]
-    if {![file readable $verilog]} {
-        error "cannot read $verilog (make netlist writes it)"
+    set vvp [file join $root build idd idle_tb.vvp]
+    if {![file isfile $vvp]} {
+        error "missing $vvp (make idd-bench builds it)"
     }
-    set vvp [file join $directory idle.vvp]
     set vcd [file join $directory idle.vcd]
-    set models [file join $library verilog]
-    if {[catch {exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -l [file join $models primitives.v] \
-            -l [file join $models sky130_fd_sc_hd.v] -s idd_idle_tb -o $vvp \
-            [file join $root tb idd_idle_tb.sv] $verilog >& [file join $directory iverilog.log]} message]} {
-        error "iverilog failed (see [file join $directory iverilog.log]): $message"
-    }
     set log [file join $directory idle.log]
     set status [catch {exec vvp -n $vvp +vcd=$vcd >& $log} message]
     set text [spice::read_text $log]
@@ -103,13 +96,10 @@ proc main {} {
     }
     set logs [dict create]
     for {set first 0} {$first < [llength $runs]} {incr first $together} {
-        set started {}
-        foreach run [lrange $runs $first [expr {$first + $together - 1}]] {
-            lassign $run number part part_directory deck
-            lappend started $number [spice::start $part_directory $deck] $part_directory $deck
-        }
-        foreach {number channel part_directory deck} $started {
-            dict set logs $number [spice::finish $channel $part_directory $deck $idd::failures]
+        set group [lrange $runs $first [expr {$first + $together - 1}]]
+        set texts [spice::run_all [lmap run $group {lrange $run 2 3}] $idd::failures]
+        foreach run $group text $texts {
+            dict set logs [lindex $run 0] $text
         }
     }
 

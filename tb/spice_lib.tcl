@@ -64,3 +64,59 @@ proc spice::finish {channel directory deck {patterns {}}} {
 proc spice::run {directory deck {patterns {}}} {
     finish [start $directory $deck] $directory $deck $patterns
 }
+
+# True once every process of the run has exited. Each one stays a zombie, with its exit
+# status, until spice::finish closes the channel.
+proc spice::exited {channel} {
+    foreach id [pid $channel] {
+        if {[catch {read_text /proc/$id/stat} stat]} {
+            continue
+        }
+        set state [lindex [string range $stat [string last ) $stat]+1 end] 0]
+        if {$state ne "Z" && $state ne "X"} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# ends a run by its process ids and reaps it
+proc spice::stop {channel} {
+    catch {exec kill {*}[pid $channel]}
+    catch {close $channel}
+}
+
+# Decks side by side, each a {directory deck} pair, with their logs returned in order. The
+# first failure ends the runs still going before it is raised, so that none is left behind.
+proc spice::run_all {runs {patterns {}}} {
+    set running [dict create]
+    set logs [dict create]
+    if {[catch {
+        set index 0
+        foreach run $runs {
+            lassign $run directory deck
+            dict set running $index [start $directory $deck]
+            incr index
+        }
+        while {[dict size $running] > 0} {
+            set waiting 1
+            dict for {index channel} $running {
+                if {[exited $channel]} {
+                    lassign [lindex $runs $index] directory deck
+                    dict unset running $index
+                    dict set logs $index [finish $channel $directory $deck $patterns]
+                    set waiting 0
+                }
+            }
+            if {$waiting} {
+                after 200
+            }
+        }
+    } message options]} {
+        dict for {index channel} $running {
+            stop $channel
+        }
+        return -options $options $message
+    }
+    return [lmap index [lsort -integer [dict keys $logs]] {dict get $logs $index}]
+}

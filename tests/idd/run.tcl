@@ -86,5 +86,47 @@ fails "no clock cell" {idd::clock_cells $kit $cells nothing}
 fails "two drivers" {idd::drivers $kit [concat $cells [list [lindex $cells 0]]]}
 fails "missing netlist" {idd::read_netlist [file join $cases nothing.spice] $kit}
 
+# ngspice runs of this process, from the process table
+proc ngspice_children {} {
+    set found {}
+    foreach path [glob -nocomplain /proc/\[0-9\]*/stat] {
+        if {[catch {spice::read_text $path} stat]} {
+            continue
+        }
+        set name [string range $stat [string first ( $stat]+1 [string last ) $stat]-1]
+        set fields [string range $stat [string last ) $stat]+2 end]
+        if {$name eq "ngspice" && [lindex $fields 1] == [pid] && [lindex $fields 0] ne "Z"} {
+            lappend found [file tail [file dirname $path]]
+        }
+    }
+    return $found
+}
+
+# A slow deck runs about a minute, so a run that was not ended shows in its log.
+set directory [file join $idd::root build idd stop_test]
+file delete -force $directory
+file mkdir $directory
+set slow "slow rc\nv1 in 0 sin(0 1 1meg)\nr1 in out 1k\nc1 out 0 1n\n.option interp\n.control\nset num_threads=1\ntran 1u 20m 0 1n\necho finished\n.endc\n.end\n"
+spice::write_text [file join $directory slow1.sp] $slow
+spice::write_text [file join $directory slow2.sp] $slow
+spice::write_text [file join $directory broken.sp] "broken\nv1 in 0 1\nm1 in in 0 0 nomodel w=1u l=1u\n.control\ntran 1n 1u\n.endc\n.end\n"
+
+# one run stopped by its process id
+set channel [spice::start $directory slow1.sp]
+after 500
+check "a started run is seen" {[llength [ngspice_children]] == 1}
+spice::stop $channel
+check "a stopped run is gone" {[llength [ngspice_children]] == 0}
+check "a stopped run did not finish" {![regexp -line {^finished$} [spice::read_text [file join $directory slow1.log]]]}
+
+# a broken deck between two slow ones ends them both
+set status [catch {spice::run_all [list [list $directory slow1.sp] [list $directory broken.sp] [list $directory slow2.sp]]} message]
+check "a broken deck fails its group" {$status == 1 && [string match "*broken.sp*" $message]}
+check "the slow runs beside it are gone" {[llength [ngspice_children]] == 0}
+foreach deck {slow1 slow2} {
+    check "$deck was ended before it finished" {![regexp -line {^finished$} [spice::read_text [file join $directory $deck.log]]]}
+}
+file delete -force $directory
+
 puts "idd tests: [expr {$checks - $failures}] of $checks passed"
 exit [expr {$failures > 0}]
