@@ -48,11 +48,7 @@ module logic_tb;
     int  mismatches = 0, dark = 0, verdict;
     logic [13:0] word;
     for (int c = 0; c < 256; c++) begin
-      apply_code(8'(c));
-      if (sel !== reference_search(c)) begin
-        mismatches++;
-        if (mismatches <= 4) $display("  code %0d: sel %03h, reference %03h", c, sel, reference_search(c));
-      end
+      search_code(c, mismatches);
       stim_pulse(300.0, verdict, word);
       if (c > 0 && (verdict != 1 || pulse_current <= 0.0)) dark++;
     end

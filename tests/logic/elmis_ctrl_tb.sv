@@ -81,11 +81,7 @@ module elmis_ctrl_tb;
     real level;
     worst_level = 0.0;
     for (int c = 0; c < 256; c++) begin
-      apply_code(8'(c));
-      if (sel !== reference_search(c)) begin
-        mismatches++;
-        if (mismatches <= 4) $display("  code %0d: sel %03h, reference %03h", c, sel, reference_search(c));
-      end
+      search_code(c, mismatches);
       if (c > 0) begin
         level = (bleed_current + selected_current(sel)) / (2.0 * I_RESTORE) - c;
         if (level < 0) level = -level;

@@ -241,6 +241,15 @@ function automatic bit idle_outputs();
               && mute === 1'b0 && cal_on === 1'b0 && sel === 12'd0 && busy === 1'b0;
 endfunction
 
+// a code applied and its set compared with the reference search
+task automatic search_code(input int value, inout int mismatches);
+  apply_code(8'(value));
+  if (sel !== reference_search(value)) begin
+    mismatches++;
+    if (mismatches <= 4) $display("  code %0d: sel %03h, reference %03h", value, sel, reference_search(value));
+  end
+endtask
+
 // one-clock wr strobe, 30 ns after a clock edge, with the bus moved after hold_ns
 task automatic strobe_code(input logic [7:0] value, input logic [7:0] next, input real hold_ns);
   @(posedge clk);
