@@ -26,6 +26,7 @@ module elmis_model #(
   real x_element [12];
   real g_element [12];
   real o_arm [12];
+  real i_window [12];
   real i_all, x_all;
 
   // added to the comparator delay, in ns, by a bench that sweeps the crossing phase
@@ -65,12 +66,12 @@ module elmis_model #(
   // parameter file
 
   localparam int SCALAR_COUNT = 19;
-  localparam int PARAMETER_COUNT = SCALAR_COUNT + 4 * 12;
+  localparam int PARAMETER_COUNT = SCALAR_COUNT + 5 * 12;
 
   bit loaded = 0;
   bit given [PARAMETER_COUNT];
 
-  // the n-th parameter's name: the scalars, then i_k, x_k, g_k and o_arm_k for k = 0 to 11
+  // the n-th parameter's name: the scalars, then i_k, x_k, g_k, o_arm_k and i_window_k for k = 0 to 11
   function automatic string parameter_name(integer n);
     case (n)
       0:  return "irst";
@@ -97,7 +98,8 @@ module elmis_model #(
           0: return $sformatf("i_%0d", (n - SCALAR_COUNT) % 12);
           1: return $sformatf("x_%0d", (n - SCALAR_COUNT) % 12);
           2: return $sformatf("g_%0d", (n - SCALAR_COUNT) % 12);
-          default: return $sformatf("o_arm_%0d", (n - SCALAR_COUNT) % 12);
+          3: return $sformatf("o_arm_%0d", (n - SCALAR_COUNT) % 12);
+          default: return $sformatf("i_window_%0d", (n - SCALAR_COUNT) % 12);
         endcase
     endcase
   endfunction
@@ -130,7 +132,8 @@ module elmis_model #(
           0: i_element[k] = value;
           1: x_element[k] = value;
           2: g_element[k] = value;
-          default: o_arm[k] = value;
+          3: o_arm[k] = value;
+          default: i_window[k] = value;
         endcase
     endcase
   endtask
@@ -174,7 +177,7 @@ module elmis_model #(
     if (irst <= 0 || c_int <= 0 || c_o < 0 || i_bleed <= 0 || i_all <= 0)
       $fatal(1, "elmis_model: %s holds a current or capacitance at or below zero", file);
     for (int k = 0; k < 12; k++)
-      if (i_element[k] <= 0)
+      if (i_element[k] <= 0 || i_window[k] <= 0)
         $fatal(1, "elmis_model: %s holds element %0d at or below zero", file, k);
   endtask
 
@@ -244,6 +247,14 @@ module elmis_model #(
       if (set[k]) level_current += i_element[k] * (1.0 + g_element[k] * (x - x_element[k]));
   endfunction
 
+  // Current that drains int and o during a measurement window. It carries the measurement's gain
+  // from the block simulations, so it differs from the dc current that a level delivers.
+  function automatic real window_current(input logic [11:0] set);
+    window_current = i_bleed;
+    for (int k = 0; k < 12; k++)
+      if (set[k]) window_current += i_window[k];
+  endfunction
+
   // node o while it is armed on vrr, loaded by the highest selected element
   function automatic real armed_voltage(input logic [11:0] set);
     armed_voltage = o_arm_bleed;
@@ -277,7 +288,7 @@ module elmis_model #(
     capacitance = c_int;
     if (joined) begin
       capacitance = c_int + c_o;
-      if (!mute_h) current -= level_current(sel);
+      if (!mute_h) current -= window_current(sel);
     end
     return current / capacitance * 1e-9;
   endfunction

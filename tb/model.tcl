@@ -66,6 +66,15 @@ proc main {} {
     print_figure cmp_offset_mv [expr {[dict get $parameters cmp_offset] * 1e3}]
     print_figure cmp_delay_ns [expr {[dict get $parameters cmp_delay] * 1e9}]
     print_figure cmp_noise_uv [expr {[dict get $parameters cmp_noise] * 1e6}]
+
+    # gain of each simulated window: its charge against the element's dc current times 8 clocks
+    set largest 0.0
+    foreach k [model::window_elements] {
+        set gain [model::window_gain_pct $parameters $k]
+        print_figure gain_pct_$k $gain
+        set largest [expr {max($largest, abs($gain))}]
+    }
+    print_figure gain_err_pct $largest
 }
 
 if {[catch main message]} {

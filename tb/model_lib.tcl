@@ -11,17 +11,12 @@ namespace eval model {
     variable design_currents {6.0e-9 10.5e-9 18.4e-9 32.2e-9 56.3e-9 98.5e-9 172e-9 302e-9 528e-9 924e-9 1617e-9 2830e-9}
     variable design_bleed 12e-9
 
-    # drain offset of the conductance cases, V
+    # drain offset of the conductance cases and edges of the transients, as in tb/model_blocks.sp
     variable drain_offset 0.02
-
-    # window edges of the transient, s
     variable t_release 2.0e-6
     variable t_window 2.1e-6
     variable window 0.8e-6
 }
-
-
-
 
 # subcircuits copied from a kit library, in the order asked
 proc model::kit_cells {library names} {
@@ -104,241 +99,30 @@ proc model::figure {figures name} {
     return [dict get $figures $name]
 }
 
-# operating-point cases of the blocks deck, one for each step of vcase:
-# 0 the bleed, 1 to 12 element k alone, 13 all, with o on out at 1.65 V;
-# 14 and 15 the bleed and all with the element drains raised by drain_offset;
-# 16 the bleed and 17 to 20 elements 8 to 11 armed on vrr as in calibration
-proc model::case_count {} {
-    return 21
+# decks of tb/ are copied into the run folder with $ROOT replaced, as signoff does with its own
+# decks, and each reads the run's own files through an include file written beside it
+proc model::place_deck {directory deck lines} {
+    variable root
+    set text [spice::read_text [file join $root tb $deck]]
+    spice::write_text [file join $directory $deck] [string map [list {$ROOT} $root] $text]
+    spice::write_text [file join $directory [file rootname $deck].inc] [join $lines \n]\n
 }
 
-proc model::select_expression {element} {
-    set terms [list "tri(v(case) - [expr {$element + 1}])" "tri(v(case) - 13)" "tri(v(case) - 15)"]
-    if {$element >= 8} {
-        lappend terms "tri(v(case) - [expr {$element + 9}])"
+proc model::include_lines {paths} {
+    set lines {}
+    foreach path $paths {
+        lappend lines ".include $path"
     }
-    return "{vdd}*([join $terms { + }])"
+    return $lines
 }
 
-proc model::blocks_deck {header netlist kit vdd vddh} {
-    variable drain_offset
-    variable t_release
-    variable t_window
-    variable window
-
-    set selects ""
-    for {set k 0} {$k < 12} {incr k} {
-        append selects "bsel$k sel$k 0 v = [select_expression $k]\n"
-    }
-
-    set prints ""
-    for {set n 0} {$n < [case_count]} {incr n} {
-        foreach {name vector} {i_out -i(vout) x v(x) o v(xsink.o) vr v(vr) vt v(vt)} {
-            append prints "let result_${name}_$n = ${vector}\[$n\]\nprint result_${name}_$n\n"
-        }
-    }
-
-    set edge 1e-9
-    set release_end [expr {$t_release + $edge}]
-    set window_end [expr {$t_window + $edge}]
-    set mute [expr {$t_window + $window}]
-    set mute_end [expr {$mute + $edge}]
-    set stop [expr {$mute + 16e-6}]
-
-    return [string map [list @HEADER@ $header @NETLIST@ $netlist @KIT@ $kit \
-        @SELECTS@ $selects @PRINTS@ $prints @OFFSET@ $drain_offset @CASES@ [expr {[case_count] - 1}] \
-        @RELEASE@ $t_release @RELEASE_END@ $release_end @WINDOW@ $t_window @WINDOW_END@ $window_end \
-        @MUTE@ $mute @MUTE_END@ $mute_end @STOP@ $stop @VDD@ $vdd @HALF@ [expr {0.5 * $vdd}] @HALF_H@ [expr {0.5 * $vddh}]] \
-{elmis model parameters: block operating points, capacitances, window edges and a pedestal
-
-.include @HEADER@
-.include @NETLIST@
-.include @KIT@
-
-vdd vdd 0 {vdd}
-vddh vddh 0 {vddh}
-
-* the comparator and the logic's input on cmp come first in every deck of a run, so that
-* they draw the same mismatch here and in the comparator deck
-xcomp int vt ibn_cmp 0 cmp vdd vddh 0 elmis_comp
-xcmpload cmp 0 0 vdd vdd cmp_nc sky130_fd_sc_hd__buf_2
-vibn ibn_bias ibn_cmp 0
-
-* bench references
-iref 0 ibias 1u
-rref ibias 0 1g
-cref ibias 0 1p
-irst 0 irst 11.7n
-rrst irst 0 10t
-crst irst 0 2p
-
-* cases, one for each step of vcase
-* the calibration references stay on in every case, so that no node floats; the element
-* currents do not depend on them
-vcase case 0 dc 0
-.func tri(d) {max(0, 1 - abs(d))}
-bcal cal 0 v = v(case) > 15.5 ? 1 : 0
-vref_en ref_en_h 0 {vddh}
-bpd pd_h 0 v = {vddh}*(1 - v(cal))
-belec s_elec_h 0 v = {vddh}*(1 - v(cal))
-vdump s_dump_h 0 0
-boffset offset 0 v = @OFFSET@*(tri(v(case) - 14) + tri(v(case) - 15))
-@SELECTS@
-* reset, window start and mute through the logic's output buffer and a level shifter, as in elmis_top
-vrst_in rst_a 0 dc {vdd} pwl(0 {vdd} @RELEASE@ {vdd} @RELEASE_END@ 0)
-xbrst rst_a 0 0 vdd vdd rst_b sky130_fd_sc_hd__buf_2
-xlrst rst_b s_rst_h rst_nc vdd vddh 0 elmis_lshv
-vint_in int_a 0 dc 0 pwl(0 0 @WINDOW@ 0 @WINDOW_END@ {vdd})
-xbint int_a 0 0 vdd vdd int_b sky130_fd_sc_hd__buf_2
-xlint int_b s_int_h int_nc vdd vddh 0 elmis_lshv
-vmute_in mute_a 0 dc 0 pwl(0 0 @MUTE@ 0 @MUTE_END@ {vdd})
-xbmute mute_a 0 0 vdd vdd mute_b sky130_fd_sc_hd__buf_2
-xlmute mute_b mute_h mute_nc vdd vddh 0 elmis_lshv
-
-* analog core as elmis_top joins it, with an ammeter and an offset between the element drains and x
-xbias ibias ng vx_ref vr vrr vt ibp_amp ibn_bias ref_en_h vdd vddh 0 elmis_bias
-xinteg irst int vr vdd s_rst_h vddh 0 elmis_integ
-xsink x x out int vrr vx_ref ibp_amp s_elec_h s_int_h s_dump_h mute_h pd_h vddh 0 elmis_sink
-xdac xd ng sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 vdd 0 elmis_dac
-vxd xd xo 0
-bxd xo x v = v(offset)
-cwx x 0 4f
-cwint int 0 6f
-cwvr vr 0 5f
-cwvt vt 0 3f
-cwng ng 0 10f
-vout out 0 1.65
-
-* dc path for int while the reset is open, in the capacitance runs only
-rpath int npath 1e15
-vpath npath 0 dc 2
-iprobe 0 int dc 0 ac 0
-
-* the pedestal's charge on int needs to 1e-4, which reltol=1e-3 does not give
-.option method=gear reltol=1e-5
-
-.control
-set num_threads=1
-set numdgt=10
-save i(vout) v(x) v(xsink.o) v(vr) v(vt)
-dc vcase 0 @CASES@ 1
-@PRINTS@
-let vr_cal = v(vr)[16]
-
-* capacitance of int alone and with o joined, armed bleed, reset open, at 10 kHz, the rate
-* of a restore; the irst pin's own capacitance adds to it below 100 kHz
-alter vcase dc = 16
-alter vrst_in dc = 0
-alter rpath = 1e5
-alter vpath dc = $&vr_cal
-alter iprobe ac = 1
-save v(int)
-ac lin 1 10k 10k
-let result_c_int = imag(1/v(int))/(2*pi*10k)
-print result_c_int
-alter vint_in dc = @VDD@
-ac lin 1 10k 10k
-let result_c_joined = imag(1/v(int))/(2*pi*10k)
-print result_c_joined
-
-* one pedestal: reset release, window start, mute 8 clocks later and the comparator's crossing
-alter rpath = 1e15
-alter iprobe ac = 0
-alter vrst_in dc = @VDD@
-alter vint_in dc = 0
-save v(int) v(s_rst_h) v(s_int_h) v(mute_h) v(vt) v(cmp) i(vibn)
-tran 0.2n @STOP@ 0 50n
-meas tran t_rst when v(s_rst_h)=@HALF_H@ fall=1
-meas tran t_int when v(s_int_h)=@HALF_H@ rise=1
-meas tran t_mute when v(mute_h)=@HALF_H@ rise=1
-meas tran t_cmp when v(cmp)=@HALF@ rise=1
-let t_open = t_int - 2n
-let t_started = t_int + 50n
-meas tran v_open find v(int) at=$&t_open
-meas tran v_started find v(int) at=$&t_started
-
-* vt and the comparator's bias while int restores; vt sits lower than with the reset closed,
-* since vr no longer sinks irst
-let t_from = t_mute + 1u
-let t_to = t_mute + 3u
-meas tran vt_restore avg v(vt) from=$&t_from to=$&t_to
-meas tran ibn_restore avg i(vibn) from=$&t_from to=$&t_to
-
-let result_t_rst = t_rst
-let result_t_int = t_int
-let result_t_mute = t_mute
-let result_t_cmp = t_cmp
-let result_v_open = v_open
-let result_t_open = t_open
-let result_v_started = v_started
-let result_t_started = t_started
-let result_vt_restore = vt_restore
-let result_ibn = ibn_restore
-print result_t_rst
-print result_t_int
-print result_t_mute
-print result_t_cmp
-print result_v_open
-print result_t_open
-print result_v_started
-print result_t_started
-print result_vt_restore
-print result_ibn
-.endc
-.end
-}]
+# elements whose windows the blocks deck simulates, and the vcase step of each
+proc model::window_elements {} {
+    return {8 9 10 11}
 }
 
-# comparator with its bias and vt from the block run: static trip by a sweep between two
-# limits relative to vt, then the first stage's gain and output noise
-proc model::comp_deck {header netlist kit vdd vt ibn low high} {
-    return [string map [list @HEADER@ $header @NETLIST@ $netlist @KIT@ $kit @VT@ $vt @IBN@ $ibn \
-        @LOW@ $low @HIGH@ $high @HALF@ [expr {0.5 * $vdd}]] {elmis model parameters: comparator trip point and noise
-
-.include @HEADER@
-.include @NETLIST@
-.include @KIT@
-
-vdd vdd 0 {vdd}
-vddh vddh 0 {vddh}
-
-* the comparator and the logic's input on cmp come first in every deck of a run, so that
-* they draw the same mismatch here and in the blocks deck
-xcomp cin inn ibn_cmp 0 cmp vdd vddh 0 elmis_comp
-xcmpload cmp 0 0 vdd vdd cmp_nc sky130_fd_sc_hd__buf_2
-
-* bias current and vt as the block run found them while int restores
-ibn vddh ibn_cmp @IBN@
-vinn inn 0 @VT@
-ecin cin inn trip 0 1
-vtrip trip 0 dc 0
-
-.control
-set num_threads=1
-set numdgt=10
-save v(cmp) v(xcomp.db)
-dc vtrip @LOW@ @HIGH@ 0.2m
-meas dc v_static when v(cmp)=@HALF@ rise=1
-let result_static = v_static
-print result_static
-
-* gain and noise 0.3 mV below the trip: at the trip itself the second stage's transition
-* loads the first stage's output, and the noise figure jumps by half from one point to the next
-let v_noise = v_static - 0.3m
-alter vtrip dc = $&v_noise
-alter vtrip ac = 1
-ac dec 10 10 100meg
-meas ac stage_gain find vdb(xcomp.db) at=10
-let result_gain_db = stage_gain
-print result_gain_db
-delete all
-save onoise_spectrum inoise_spectrum onoise_total inoise_total
-noise v(xcomp.db) vtrip dec 20 1k 100meg
-let result_onoise = onoise_total
-print result_onoise
-.endc
-.end
-}]
+proc model::window_case {element} {
+    return [expr {$element + 9}]
 }
 
 # int of the block run's pedestal as the model draws it: from 50 ns into the window, where the
@@ -387,16 +171,17 @@ proc model::derive_parameters {blocks comparator} {
         dict set p g_$k $g_elements
     }
 
-    # node o armed on vrr; below element 8 it moves in proportion to the element current
+    # node o armed on vrr; below the windowed elements it moves in proportion to the element current
     set o_bleed [result $blocks o_16]
     dict set p o_arm_bleed $o_bleed
-    set i_8 [dict get $p i_8]
-    set o_8 [result $blocks o_17]
+    set first [lindex [window_elements] 0]
+    set i_first [dict get $p i_$first]
+    set o_first [result $blocks o_[window_case $first]]
     for {set k 0} {$k < 12} {incr k} {
-        if {$k >= 8} {
-            dict set p o_arm_$k [result $blocks o_[expr {$k + 9}]]
+        if {$k in [window_elements]} {
+            dict set p o_arm_$k [result $blocks o_[window_case $k]]
         } else {
-            dict set p o_arm_$k [expr {$o_bleed + ($o_8 - $o_bleed) * [dict get $p i_$k] / $i_8}]
+            dict set p o_arm_$k [expr {$o_bleed + ($o_first - $o_bleed) * [dict get $p i_$k] / $i_first}]
         }
     }
 
@@ -441,35 +226,76 @@ proc model::derive_parameters {blocks comparator} {
     set t_threshold [expr {$t_mute + ($threshold - $v_mute) * $c_total / $irst}]
     dict set p cmp_offset $static
     dict set p cmp_delay [expr {[result $blocks t_cmp] - $t_threshold}]
+
+    # a second pedestal, when the deck ran one, sets the phase of every crossing
+    if {[dict exists $blocks t_cmp_second]} {
+        set shift [expr {[result $blocks t_cmp_second] - [result $blocks t_mute_second] - [result $blocks t_cmp] + $t_mute}]
+        dict set p cmp_delay [expr {[dict get $p cmp_delay] + $shift}]
+    }
     dict set p cmp_noise [expr {[result $comparator onoise] / pow(10.0, [result $comparator gain_db] / 20.0)}]
+
+    # Window currents: a windowed element drains int and o in the model with the charge that its
+    # window took beyond the pedestal's, less what node o brings from its arm level, over the
+    # model's window. The other elements drain their dc current.
+    set pedestal [expr {[result $blocks window_cross_16] - [result $blocks window_start_16]}]
+    set duration [expr {$window + [dict get $p window_err]}]
+    for {set k 0} {$k < 12} {incr k} {
+        if {$k in [window_elements]} {
+            set case [window_case $k]
+            set charge [expr {$irst * ([result $blocks window_cross_$case] - [result $blocks window_start_$case] - $pedestal)}]
+            set arm [expr {$c_o * ($o_bleed - [dict get $p o_arm_$k])}]
+            dict set p window_charge_$k $charge
+            dict set p i_window_$k [expr {($charge - $arm) / $duration}]
+        } else {
+            dict set p i_window_$k [dict get $p i_$k]
+        }
+        if {[dict get $p i_window_$k] <= 0} {
+            error "element $k drains no charge in its window"
+        }
+    }
     return $p
 }
 
-# both decks of one run, in the run folder; the comparator deck takes vt and the slope from the first
-proc model::block_parameters {directory} {
+# both decks of one run, in the run folder; the comparator deck takes vt and the slope from the
+# first. The blocks deck runs a second pedestal when second_pedestal is 1.
+proc model::block_parameters {directory {second_pedestal 0}} {
     set header [spice::setting SIGNOFF_HEADER]
     set netlist [spice::setting SIGNOFF_NETLIST]
     set kit [file join $directory kit_cells.spice]
     spice::write_text $kit [kit_cells [kit_library] {sky130_fd_sc_hd__buf_2}]
 
-    spice::write_text [file join $directory blocks.sp] [blocks_deck $header $netlist $kit [spice::setting SIGNOFF_VDD] [spice::setting SIGNOFF_VDDH]]
-    set blocks [read_results [spice::run $directory blocks.sp]]
+    set includes [include_lines [list $header $netlist $kit]]
 
-    # the static trip lies below what the ramp had reached when cmp rose
+    place_deck $directory model_blocks.sp [concat $includes [list ".csparam second_pedestal = $second_pedestal"]]
+    set blocks [read_results [spice::run $directory model_blocks.sp]]
+
+    # the static trip lies below what the ramp had reached when cmp rose; the deck sweeps 14 mV
     set vt [result $blocks vt_restore]
-    set high [expr {[pedestal_ramp $blocks [result $blocks t_cmp]] - $vt + 1e-3}]
+    set low [expr {[pedestal_ramp $blocks [result $blocks t_cmp]] - $vt + 1e-3 - 14e-3}]
     set ibn [expr {abs([result $blocks ibn])}]
-    spice::write_text [file join $directory comp.sp] \
-        [comp_deck $header $netlist $kit [spice::setting SIGNOFF_VDD] $vt $ibn [expr {$high - 14e-3}] $high]
-    set comparator [read_results [spice::run $directory comp.sp]]
+    set values [list [format ".param comp_vt = %.12g" $vt] [format ".param comp_ibn = %.12g" $ibn] \
+        [format ".param sweep_low = %.12g" $low] [format ".csparam sweep_low = %.12g" $low]]
+    place_deck $directory model_comp.sp [concat $includes $values]
+    set comparator [read_results [spice::run $directory model_comp.sp]]
 
     return [derive_parameters $blocks $comparator]
+}
+
+# a window's charge against its element's dc current over 8 clocks, in percent
+proc model::window_gain_pct {parameters element} {
+    variable window
+    foreach name [list window_charge_$element i_$element] {
+        if {![dict exists $parameters $name]} {
+            error "no $name for the window gain of element $element"
+        }
+    }
+    return [expr {([dict get $parameters window_charge_$element] / ([dict get $parameters i_$element] * $window) - 1.0) * 100.0}]
 }
 
 proc model::parameter_order {} {
     set names {irst c_int c_o vr vt rst_step start_step rst_delay switch_delay window_err cmp_offset cmp_delay cmp_noise
         i_bleed x_bleed g_bleed o_arm_bleed i_all x_all}
-    foreach prefix {i x g o_arm} {
+    foreach prefix {i x g o_arm i_window} {
         for {set k 0} {$k < 12} {incr k} {
             lappend names ${prefix}_$k
         }
@@ -499,6 +325,9 @@ proc model::nominal_parameters {parameters} {
         dict set nominal i_$k $current
         set total [expr {$total + $current}]
     }
+    for {set k 0} {$k < 12} {incr k} {
+        dict set nominal i_window_$k [lindex $design_currents $k]
+    }
     dict set nominal i_bleed $design_bleed
     dict set nominal i_all $total
     dict set nominal cmp_noise 0
@@ -510,6 +339,7 @@ proc model::scaled_elements {parameters factor} {
     set scaled $parameters
     for {set k 0} {$k < 12} {incr k} {
         dict set scaled i_$k [expr {[dict get $parameters i_$k] * $factor}]
+        dict set scaled i_window_$k [expr {[dict get $parameters i_window_$k] * $factor}]
     }
     set i_bleed [dict get $parameters i_bleed]
     dict set scaled i_all [expr {$i_bleed + ([dict get $parameters i_all] - $i_bleed) * $factor}]
@@ -545,11 +375,11 @@ proc model::codes {} {
     return {1 12 13 22 23 39 40 69 70 120 121 128 190 191 254 255}
 }
 
-# levels, stored values and calibration time that the system deck prints
+# levels, stored values, analog counts and calibration time that the system deck prints
 proc model::read_system {text} {
-    set system [dict create levels {} stored {}]
+    set system [dict create levels {} stored {} analog {}]
     foreach line [split $text \n] {
-        foreach {pattern key} {{^level_(\d+) = (.*)$} levels {^stored_(\d+) = (.*)$} stored} {
+        foreach {pattern key} {{^level_(\d+) = (.*)$} levels {^stored_(\d+) = (.*)$} stored {^analog_count_(\d+) = (.*)$} analog} {
             if {[regexp $pattern $line -> index value]} {
                 if {![string is double -strict $value]} {
                     error "the transistors' $key $index is not a number: '$value'"
@@ -568,6 +398,137 @@ proc model::read_system {text} {
         error "the transistors printed no calibration time"
     }
     return $system
+}
+
+# Weights in counts from the analog counts of one calibration (index 0 is the discarded
+# pedestal, 1 to 8 the pedestals, 9 the 16-clock pedestal and 10 + k element k), taken against
+# the pedestals' mean as the logic takes them: elements 0 to 11 and the bleed.
+proc model::analog_weights {counts} {
+    for {set n 0} {$n < 22} {incr n} {
+        if {![dict exists $counts $n]} {
+            error "no analog count $n"
+        }
+        if {![string is double -strict [dict get $counts $n]]} {
+            error "analog count $n is not a number: '[dict get $counts $n]'"
+        }
+    }
+    set pedestal 0.0
+    for {set n 1} {$n <= 8} {incr n} {
+        set pedestal [expr {$pedestal + [dict get $counts $n] / 8.0}]
+    }
+    set weights [dict create]
+    for {set k 0} {$k < 12} {incr k} {
+        dict set weights $k [expr {[dict get $counts [expr {10 + $k}]] - $pedestal}]
+    }
+    dict set weights bleed [expr {[dict get $counts 9] - $pedestal}]
+    return $weights
+}
+
+# analog counts that the model's testbench prints, as a dict by index
+proc model::model_counts {figures} {
+    set counts [dict create]
+    dict for {name value} $figures {
+        if {[regexp {^analog_count_(\d+)$} $name -> n]} {
+            dict set counts $n $value
+        }
+    }
+    return $counts
+}
+
+# transistor weight less the model's for each element and the bleed, and the largest magnitude
+proc model::weight_differences {transistor model} {
+    set largest 0.0
+    set differences {}
+    foreach key [concat [lsort -integer [lsearch -all -inline -not [dict keys $transistor] bleed]] bleed] {
+        if {![dict exists $model $key]} {
+            error "the model has no weight $key"
+        }
+        set difference [expr {[dict get $transistor $key] - [dict get $model $key]}]
+        lappend differences $key $difference
+        set largest [expr {max($largest, abs($difference))}]
+    }
+    if {[llength $differences] != 26} {
+        error "weights of 12 elements and the bleed are needed, not [expr {[llength $differences] / 2}]"
+    }
+    return [list $largest $differences]
+}
+
+# Stored values read back as integer counts, turned into the eighths of a count that the
+# logic holds: a weight is eight times a crossing count less the pedestal sum, so its fraction
+# is that of the negated pedestal sum.
+proc model::stored_eighths {stored} {
+    for {set index 0} {$index < 14} {incr index} {
+        if {![dict exists $stored $index] || ![string is integer -strict [dict get $stored $index]]} {
+            error "stored value $index is missing or not an integer"
+        }
+    }
+    set pedestal [dict get $stored 12]
+    if {$pedestal < 0 || $pedestal >= 16383} {
+        error "pedestal sum $pedestal is out of range"
+    }
+    set fraction [expr {(-$pedestal) % 8}]
+    set eighths [dict create pedestal_sum $pedestal bleed_weight [expr {8 * [dict get $stored 13] + $fraction}]]
+    for {set k 0} {$k < 12} {incr k} {
+        dict set eighths weight_$k [expr {8 * [dict get $stored $k] + $fraction}]
+    }
+    return $eighths
+}
+
+proc model::write_weights {path eighths} {
+    set text "# stored weights in eighths of a count, written by tb/model_lib.tcl\n"
+    foreach name [concat [lmap k {0 1 2 3 4 5 6 7 8 9 10 11} {string cat weight_ $k}] bleed_weight pedestal_sum] {
+        append text "$name [dict get $eighths $name]\n"
+    }
+    spice::write_text $path $text
+}
+
+# The search's decision on element k for one code: the target less the sum of the kept
+# elements above k and the weight of k, in counts. The search keeps k when this is not negative.
+proc model::decision_margin {eighths code set element} {
+    set target [expr {256 * $code - [dict get $eighths bleed_weight] + ([dict get $eighths weight_0] >> 1)}]
+    if {$target < 0} {
+        set target 0
+    }
+    set sum 0
+    for {set k 11} {$k > $element} {incr k -1} {
+        if {($set >> $k) & 1} {
+            incr sum [dict get $eighths weight_$k]
+        }
+    }
+    return [expr {($target - $sum - [dict get $eighths weight_$element]) / 8.0}]
+}
+
+# Codes whose sets differ between two searches, each with the highest element that differs
+# and the margin of that decision on either side's own weights. A margin whose sign does not
+# match its side's decision means the weights and the sets do not belong together.
+proc model::flipped_codes {codes transistor_eighths transistor_sets model_eighths model_sets} {
+    set flips {}
+    foreach code $codes {
+        foreach sets [list $transistor_sets $model_sets] {
+            if {![dict exists $sets $code] || ![string is integer -strict [dict get $sets $code]]} {
+                error "no set for code $code"
+            }
+        }
+        set transistor_set [dict get $transistor_sets $code]
+        set model_set [dict get $model_sets $code]
+        if {$transistor_set == $model_set} {
+            continue
+        }
+        set element 11
+        while {((($transistor_set ^ $model_set) >> $element) & 1) == 0} {
+            incr element -1
+        }
+        set margins {}
+        foreach eighths [list $transistor_eighths $model_eighths] set [list $transistor_set $model_set] {
+            set margin [decision_margin $eighths $code $set $element]
+            if {(($set >> $element) & 1) != ($margin >= 0)} {
+                error "code $code: the set does not follow from the weights at element $element"
+            }
+            lappend margins $margin
+        }
+        lappend flips [list $code $element {*}$margins]
+    }
+    return $flips
 }
 
 # transistor level less the model's at each code, and the largest of their magnitudes
