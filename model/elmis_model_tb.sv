@@ -28,6 +28,66 @@ module elmis_model_tb;
     .busy(nominal_busy), .err(nominal_err), .rdata(nominal_rdata)
   );
 
+  // analog count of each measurement of the first calibration, in half clocks from the window
+  // start to the rise of cmp, as tb/measure/analog_counts.sp takes it on the transistors
+  real    window_opened;
+  real    analog_count [22];
+  integer measurements = 0;
+
+  always @(posedge dut.s_int)
+    if (dut.cal_on) window_opened = $realtime;
+
+  always @(posedge dut.cmp)
+    if (measurements < 22) begin
+      analog_count[measurements] = ($realtime - window_opened) / 50.0;
+      measurements++;
+    end
+
+  // Stored weights from another calibration, in eighths of a count, written over the model's
+  // own after its calibration. The search then runs on them.
+  task automatic load_weights(input string file);
+    integer fd, line_number, fields;
+    string  line, name, rest;
+    integer value;
+    bit     given [14];
+
+    fd = $fopen(file, "r");
+    if (fd == 0)
+      $fatal(1, "elmis_model_tb: cannot read %s", file);
+    line_number = 0;
+    while ($fgets(line, fd)) begin
+      line_number++;
+      name = "";
+      fields = $sscanf(line, "%s %d %s", name, value, rest);
+      if (fields <= 0 || name.len() == 0 || name.substr(0, 0) == "#")
+        continue;
+      if (fields != 2)
+        $fatal(1, "elmis_model_tb: %s line %0d is not 'name value': %s", file, line_number, line);
+      if (name == "pedestal_sum") begin
+        dut.ctrl.pedestal_sum = value;
+        given[12] = 1;
+      end
+      else if (name == "bleed_weight") begin
+        dut.ctrl.bleed_weight = value;
+        given[13] = 1;
+      end
+      else begin
+        int k = -1;
+        for (int n = 0; n < 12; n++)
+          if (name == $sformatf("weight_%0d", n))
+            k = n;
+        if (k < 0)
+          $fatal(1, "elmis_model_tb: %s line %0d: unknown weight %s", file, line_number, name);
+        dut.ctrl.weight[k] = value;
+        given[k] = 1;
+      end
+    end
+    $fclose(fd);
+    for (int n = 0; n < 14; n++)
+      if (!given[n])
+        $fatal(1, "elmis_model_tb: %s gives only some of the 12 weights, the pedestal sum and the bleed", file);
+  endtask
+
   real busy_rose_at = -1.0;
   real busy_fell_at = -1.0;
 
@@ -75,7 +135,7 @@ module elmis_model_tb;
   endtask
 
   integer codes [$];
-  string  set_name;
+  string  set_name, weights_file;
   integer phase_steps;
 
   logic every_level = 0;
@@ -117,6 +177,8 @@ module elmis_model_tb;
       // one half clock of crossing phase in equal steps
       dut.phase_shift = step * 50.0 / phase_steps;
       calibrate(time_us);
+      if (step == 0 && $value$plusargs("weights=%s", weights_file))
+        load_weights(weights_file);
       if (step == 0) begin
         $display("cal_time_us = %.3f", time_us);
         $display("err = %0d", err);
@@ -128,6 +190,8 @@ module elmis_model_tb;
           $display("stored_%0d = %0d", k, (k == 12) ? $signed({1'b0, rdata}) : $signed(rdata));
         end
         rsel = 0;
+        for (int n = 0; n < measurements; n++)
+          $display("analog_count_%0d = %.4f", n, analog_count[n]);
       end
 
       foreach (codes[n]) begin
@@ -138,6 +202,7 @@ module elmis_model_tb;
         if (error <= 0.5) good++;
         if (phase_steps == 1) begin
           $display("level_%0d = %.5f", codes[n], current / lsb);
+          $display("set_%0d = %0d", codes[n], dut.sel);
           $display("uncalibrated_%0d = %.5f", codes[n], uncalibrated / lsb);
           error = uncalibrated / lsb - codes[n];
           if (error < 0) error = -error;

@@ -2,86 +2,6 @@
 
 source [file join [file dirname [file normalize [info script]]] model_lib.tcl]
 
-# the system bench's circuit, calibration and 16 levels, stopped before its pulse
-proc system_deck {header netlist kit} {
-    set root $model::root
-    set control [string map [list @ROOT@ $root] {
-* klu is about 15 % faster here, and this deck runs no .noise
-* the weights need the charge on int to 1e-4, which reltol=1e-3 does not give
-.option klu method=gear reltol=1e-5
-
-.control
-set num_threads=1
-save i(vdc) v(vdd) v(l_busy) v(l_err)
-+ v(l_rd13) v(l_rd12) v(l_rd11) v(l_rd10) v(l_rd9) v(l_rd8) v(l_rd7) v(l_rd6) v(l_rd5) v(l_rd4) v(l_rd3) v(l_rd2) v(l_rd1) v(l_rd0)
-tran 50n 1.372m
-
-let t_cal = 2u
-let t_cal_settled = 3u
-.include @ROOT@/tb/measure/cal_time.sp
-meas tran err_level find v(l_err) at=1m
-let result_err = err_level gt 0.9
-print result_err
-
-* stored values of the calibration, read back from 1.005 ms
-.include @ROOT@/tb/measure/word.sp
-let n = 0
-repeat 14
-  unlet t_word stored
-  let t_word = 1.005m + n*0.5u + 0.4u
-  meas tran stored find word at=$&t_word
-  echo "stored_$&n = $&stored"
-  let n = n + 1
-end
-
-let lsb = 2*11.7e-9
-.include @ROOT@/tb/measure/level_error.sp
-.endc
-.end
-}]
-    return [string map [list @HEADER@ $header @NETLIST@ $netlist @KIT@ $kit @ROOT@ $root @CONTROL@ $control] \
-{elmis whole circuit against the real-number model: on-chip calibration and the 16 levels
-
-.include @HEADER@
-.include @NETLIST@
-.include @KIT@
-.include @ROOT@/spice/elmis_top.spice
-
-xtop ibias irst out l_sel11 l_sel10 l_sel9 l_sel8 l_sel7 l_sel6 l_sel5 l_sel4 l_sel3 l_sel2 l_sel1 l_sel0
-+ l_s_rst l_s_dump l_s_int l_s_elec l_mute l_cal_on cmp vdd vddh 0 elmis_top
-
-* bench references
-iref 0 ibias 1u
-rref ibias 0 1g
-cref ibias 0 1p
-irst 0 irst 11.7n
-rrst irst 0 10t
-crst irst 0 2p
-
-vdd vdd 0 {vdd}
-vddh vddh 0 {vddh}
-
-.include @ROOT@/tb/system_stim.inc
-.include @ROOT@/tb/ctrl.inc
-
-* the logic's input on cmp
-xcmpload cmp 0 0 vdd vdd cmp_nc sky130_fd_sc_hd__buf_2
-
-* out on a 1.65 V bench node for the levels, then on the electrode
-sdc out nodedc ctldc 0 bench_switch
-sel out nodeel ctlel 0 bench_switch
-vdc nodedc 0 1.65
-.model bench_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
-
-* electrode
-vsense nodeel e1 0
-re e1 e2 10k
-ce e2 ecm 1n
-rep e2 ecm 10meg
-vecm ecm 0 1.65
-@CONTROL@}]
-}
-
 proc print_figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
@@ -98,24 +18,24 @@ proc main {} {
     set include [spice::read_text [file join $root tb ctrl.inc]]
     spice::write_text [file join $directory ctrl.inc] [string map [list {$ROOT} $root] $include]
 
-    set parameters [model::block_parameters $directory]
+    # a second pedestal in the blocks deck puts the model's crossings at the transistors' phase,
+    # which decides how each count rounds
+    set parameters [model::block_parameters $directory 1]
 
-    set header [spice::setting SIGNOFF_HEADER]
-    set netlist [spice::setting SIGNOFF_NETLIST]
-    set kit [file join $directory kit_cells.spice]
-    set deck [system_deck $header $netlist $kit]
-    set deck [string map [list "$root/tb/ctrl.inc" [file join $directory ctrl.inc]] $deck]
-    spice::write_text [file join $directory system.sp] $deck
-    set log [spice::run $directory system.sp]
-
+    # the whole circuit on transistors
+    set paths [list [spice::setting SIGNOFF_HEADER] [spice::setting SIGNOFF_NETLIST] \
+        [file join $directory kit_cells.spice] [file join $directory ctrl.inc]]
+    model::place_deck $directory agree_system.sp [model::include_lines $paths]
+    set log [spice::run $directory agree_system.sp]
     if {[model::result [model::read_results $log] err] != 0} {
         error "the transistor calibration ended with err"
     }
     set system [model::read_system $log]
 
-    # the transistors are noiseless in a transient, so the model runs without its noise
-    set levels [model::run_model $directory agree $parameters [model::nominal_parameters $parameters] \
-        [list +codes=agree +noise=0]]
+    # the model on its own calibration; the transistors are noiseless in a transient, so the
+    # model runs without its noise
+    set nominal [model::nominal_parameters $parameters]
+    set levels [model::run_model $directory agree $parameters $nominal [list +codes=agree +noise=0]]
 
     lassign [model::level_differences [dict get $system levels] $levels] largest differences
     print_figure max_lsb $largest
@@ -131,6 +51,55 @@ proc main {} {
             error "the transistors' stored value $index was not read back"
         }
         print_figure stored_diff_$index [expr {[dict get $system stored $index] - [model::figure $levels stored_$index]}]
+    }
+
+    # weights from the analog crossing times, without the count's quantization
+    set transistor_weights [model::analog_weights [dict get $system analog]]
+    set model_weights [model::analog_weights [model::model_counts $levels]]
+    lassign [model::weight_differences $transistor_weights $model_weights] largest differences
+    foreach {key difference} $differences {
+        print_figure transistor_weight_$key [dict get $transistor_weights $key]
+        print_figure model_weight_$key [dict get $model_weights $key]
+    }
+    print_figure weight_diff_counts $largest
+
+    # the model searching on the transistors' stored weights, which leaves the element currents
+    # and their dependence on X
+    set transistor_eighths [model::stored_eighths [dict get $system stored]]
+    set weights_file [file join $directory transistor_weights.txt]
+    model::write_weights $weights_file $transistor_eighths
+    set same [model::run_model $directory same_weights $parameters $nominal [list +codes=agree +noise=0 +weights=$weights_file]]
+    for {set index 0} {$index < 14} {incr index} {
+        if {[model::figure $same stored_$index] != [dict get $system stored $index]} {
+            error "the model did not take the transistors' stored value $index"
+        }
+    }
+    lassign [model::level_differences [dict get $system levels] $same] largest differences
+    print_figure same_weights_lsb $largest
+    foreach {code difference} $differences {
+        print_figure same_diff_$code $difference
+    }
+
+    # codes where the two calibrations chose different sets, with the margin of the decision
+    # that differs on each side's own weights, in counts
+    set model_stored [dict create]
+    set transistor_sets [dict create]
+    set model_sets [dict create]
+    for {set index 0} {$index < 14} {incr index} {
+        dict set model_stored $index [model::figure $levels stored_$index]
+    }
+    foreach code [model::codes] {
+        dict set transistor_sets $code [model::figure $same set_$code]
+        dict set model_sets $code [model::figure $levels set_$code]
+    }
+    set flips [model::flipped_codes [model::codes] $transistor_eighths $transistor_sets \
+        [model::stored_eighths $model_stored] $model_sets]
+    print_figure flipped_codes [llength $flips]
+    foreach flip $flips {
+        lassign $flip code element transistor_margin model_margin
+        print_figure flip_${code}_element $element
+        print_figure flip_${code}_transistor_counts $transistor_margin
+        print_figure flip_${code}_model_counts $model_margin
     }
 }
 

@@ -47,6 +47,15 @@ check kit_cells_copy {[string match ".subckt second a b c*r2 b c 2k*.ends second
 check kit_cells_missing {[fails {model::kit_cells [file join $cases cells.spice] {second third}}]}
 check kit_cells_kit {[string match ".subckt sky130_fd_sc_hd__buf_2 *.ends*" [model::kit_cells [model::kit_library] {sky130_fd_sc_hd__buf_2}]]}
 
+# a deck of tb/ in a run folder, with $ROOT replaced and its include file beside it
+set placed [file join $work placed]
+file mkdir $placed
+model::place_deck $placed agree_system.sp [model::include_lines {a.spice b.spice}]
+set text [spice::read_text [file join $placed agree_system.sp]]
+check place_deck {![string match {*$ROOT*} $text] && [string match "*.include $root/tb/system_stim.inc*" $text] \
+    && [spice::read_text [file join $placed agree_system.inc]] eq ".include a.spice\n.include b.spice\n"}
+check place_deck_missing {[fails {model::place_deck $placed none.sp {}}]}
+
 file copy -force [file join $cases good.sp] [file join $cases broken.sp] $work
 check run_ngspice_good {[dict get [model::read_results [spice::run $work good.sp]] a] == 1.5}
 check run_ngspice_broken {[fails {spice::run $work broken.sp}]}
@@ -57,6 +66,9 @@ set system [model::read_system [spice::read_text [file join $cases system.log]]]
 check read_system_values {[dict get $system cal_time_us] == 778.303 && [dict get $system stored 11] == 4109 \
     && [dict get $system levels 255] == 255.01 && [dict size [dict get $system levels]] == 16}
 check read_system_garbled {[fails {model::read_system [spice::read_text [file join $cases system_garbled.log]]}]}
+check read_system_counts {[dict size [dict get $system analog]] == 22 && [dict get $system analog 0] == 198.781 \
+    && [dict get $system analog 21] == 4172.11}
+check read_system_count_garbled {[fails {model::read_system "cal_time_us = 1\nanalog_count_3 = 12..5\n"}]}
 check read_system_no_time {[fails {model::read_system "level_1 = 1.0\n"}]}
 proc model_levels {changes} {
     set figures [dict create]
@@ -73,6 +85,53 @@ check differences_first {[near $largest 0.30 1e-9] && [near [dict get $differenc
 lassign [model::level_differences [dict get $system levels] [model_levels {1 1.2 255 254.61}]] largest differences
 check differences_last {[near $largest 0.40 1e-9] && [near [dict get $differences 255] 0.40 1e-9]}
 check differences_missing {[fails {model::level_differences [dict get [model::read_system [spice::read_text [file join $cases system_short.log]]] levels] [model_levels {}]}]}
+# analog weights of the system log: the pedestals' mean is 198.221625
+set transistor_weights [model::analog_weights [dict get $system analog]]
+check analog_weights {[near [dict get $transistor_weights 0] [expr {204.894 - 198.221625}] 1e-6] \
+    && [near [dict get $transistor_weights 11] [expr {4172.11 - 198.221625}] 1e-6] \
+    && [near [dict get $transistor_weights bleed] [expr {213.152 - 198.221625}] 1e-6]}
+check analog_weights_missing {[fails {model::analog_weights [dict remove [dict get $system analog] 13]}]}
+check analog_weights_garbled {[fails {model::analog_weights [dict replace [dict get $system analog] 4 "19x"]}]}
+check model_counts {[dict get [model::model_counts [dict create analog_count_3 5.5 level_1 1.0 analog_count_12 7]] 12] == 7 \
+    && [dict size [model::model_counts [dict create analog_count_3 5.5 level_1 1.0]]] == 1}
+
+# the largest weight difference, at element 0 and at the bleed
+proc shifted {weights key amount} {
+    dict set weights $key [expr {[dict get $weights $key] + $amount}]
+    return $weights
+}
+lassign [model::weight_differences $transistor_weights [shifted [shifted $transistor_weights 0 0.7] bleed -0.2]] largest differences
+check weight_differences_first {[near $largest 0.7 1e-9] && [near [dict get $differences 0] -0.7 1e-9] && [near [dict get $differences bleed] 0.2 1e-9]}
+lassign [model::weight_differences $transistor_weights [shifted [shifted $transistor_weights 0 0.2] bleed -0.9]] largest differences
+check weight_differences_last {[near $largest 0.9 1e-9] && [lindex $differences end-1] eq "bleed"}
+check weight_differences_missing {[fails {model::weight_differences $transistor_weights [dict remove $transistor_weights 5]}]}
+check weight_differences_short {[fails {model::weight_differences [dict remove $transistor_weights 5] $transistor_weights}]}
+
+# stored values in eighths: the pedestal sum 1382 leaves a fraction of 2 on every weight
+set eighths [model::stored_eighths [dict get $system stored]]
+check stored_eighths {[dict get $eighths weight_0] == 66 && [dict get $eighths weight_11] == 32874 \
+    && [dict get $eighths bleed_weight] == 130 && [dict get $eighths pedestal_sum] == 1382}
+check stored_eighths_missing {[fails {model::stored_eighths [dict remove [dict get $system stored] 12]}]}
+check stored_eighths_garbled {[fails {model::stored_eighths [dict replace [dict get $system stored] 3 42.5]}]}
+check stored_eighths_range {[fails {model::stored_eighths [dict replace [dict get $system stored] 12 16383]}]}
+
+# binary weights of 2^(k+1) counts and a bleed of one count; code 5 has a target of 160 counts
+set binary [dict create pedestal_sum 1600 bleed_weight 8]
+for {set k 0} {$k < 12} {incr k} {
+    dict set binary weight_$k [expr {8 << ($k + 1)}]
+}
+check decision_margin {[model::decision_margin $binary 5 0x50 5] == -32.0 && [model::decision_margin $binary 5 0x50 4] == 0.0 \
+    && [model::decision_margin $binary 0 0 0] == -2.0}
+
+# element 4 one count larger on the transistors drops it from code 5 there, which the search
+# makes up with elements 3 to 0
+set larger [dict replace $binary weight_4 [expr {8 * 33}]]
+set flips [model::flipped_codes {5 6} $larger [dict create 5 79 6 80] $binary [dict create 5 80 6 80]]
+check flipped_codes {[llength $flips] == 1 && [lindex $flips 0] eq {5 4 -1.0 0.0}} "flips $flips"
+check flipped_codes_none {[llength [model::flipped_codes {5} $binary [dict create 5 80] $binary [dict create 5 80]]] == 0}
+check flipped_codes_wrong_set {[fails {model::flipped_codes {5} $larger [dict create 5 80] $binary [dict create 5 79]}]}
+check flipped_codes_missing {[fails {model::flipped_codes {5 6} $larger [dict create 5 79] $binary [dict create 5 80 6 80]}]}
+
 check differences_model_missing {[fails {model::level_differences [dict get $system levels] [dict remove [model_levels {}] level_128]}]}
 
 # block results with round numbers, and what each parameter must come to by hand
@@ -104,6 +163,13 @@ proc known_blocks {} {
     dict set blocks t_started 2.1525e-6
     dict set blocks vt_restore 2.228
     dict set blocks t_cmp 10e-6
+    # pedestal window 9 us to the crossing; elements 8 to 11 (cases 17 to 20) 62, 80, 100 and 120 us more
+    dict set blocks window_start_16 2.1025e-6
+    dict set blocks window_cross_16 11.1025e-6
+    foreach {n extra} {17 62e-6 18 80e-6 19 100e-6 20 120e-6} {
+        dict set blocks window_start_$n 2.1020e-6
+        dict set blocks window_cross_$n [expr {11.1020e-6 + $extra}]
+    }
     return $blocks
 }
 
@@ -124,6 +190,19 @@ check derive_start_step {[near [dict get $derived start_step] 1.57742e-3 1e-8]} 
 check derive_comparator {[dict get $derived vt] == 2.228 && [near [dict get $derived cmp_offset] -0.5e-3 1e-12] \
     && [near [dict get $derived cmp_delay] 0.9760983e-6 1e-12] \
     && [near [dict get $derived cmp_noise] 50e-6 1e-12]} "delay [dict get $derived cmp_delay]"
+# element 8: 62 us of irst is 725.4 fC, o's arm brings 12 fF times 10 mV, over a window of 800.5 ns
+check derive_window {[near [dict get $derived window_charge_8] 725.4e-15 1e-20] \
+    && [near [dict get $derived i_window_8] [expr {(725.4e-15 - 0.12e-15) / 800.5e-9}] 1e-16] \
+    && [near [dict get $derived i_window_11] [expr {(1404e-15 - 0.6e-15) / 800.5e-9}] 1e-16]} \
+    "i_window_8 [dict get $derived i_window_8]"
+check derive_window_dc {[dict get $derived i_window_7] == [dict get $derived i_7] && ![dict exists $derived window_charge_7]}
+check window_gain {[near [model::window_gain_pct $derived 8] [expr {(725.4e-15 / (900.01e-9 * 0.8e-6) - 1) * 100}] 1e-9]}
+check window_gain_missing {[fails {model::window_gain_pct $derived 7}]}
+check derive_window_missing {[fails {model::derive_parameters [dict remove [known_blocks] window_cross_19] $comparator}]}
+check derive_window_empty {[fails {model::derive_parameters [dict replace [known_blocks] window_cross_18 11.1e-6] $comparator}]}
+# a second pedestal crossing 25 ns earlier after its mute edge moves the comparator delay with it
+set second [model::derive_parameters [dict merge [known_blocks] [dict create t_mute_second 20e-6 t_cmp_second [expr {20e-6 + 10e-6 - 2.9030e-6 - 25e-9}]]] $comparator]
+check derive_second_pedestal {[near [expr {[dict get $second cmp_delay] - [dict get $derived cmp_delay]}] -25e-9 1e-15]}
 check derive_missing {[fails {model::derive_parameters [dict remove [known_blocks] c_joined] $comparator}]}
 check derive_no_current {[fails {model::derive_parameters [dict replace [known_blocks] i_out_3 5e-9] $comparator}]}
 
@@ -144,6 +223,7 @@ proc binary_parameters {} {
         dict set p x_$k 0.5
         dict set p g_$k 0
         dict set p o_arm_$k 2.0
+        dict set p i_window_$k $current
         set total [expr {$total + $current}]
     }
     dict set p i_all $total
@@ -243,6 +323,14 @@ set every [run_check every $drained +set=fff]
 check model_level_all {[near [dict get $every set_current] [expr {$i_bleed * 0.99 + ([dict get $drained i_all] - $i_bleed) * 0.99}] 1e-14]} \
     "got [dict get $every set_current]"
 
+# a window current 2 % above the dc current raises the stored weight by 2 %, and not the level
+set gained [binary_parameters]
+dict set gained i_window_11 [expr {1.02 * [dict get $gained i_11]}]
+set window_run [run_check window_gain $gained +set=800]
+check model_window_weight {[near [dict get $window_run weight_11] [expr {1.02 * 4096}] 1.0] \
+    && [dict get $window_run weight_10] == [dict get $base weight_10]} "weight_11 [dict get $window_run weight_11]"
+check model_window_level {[near [dict get $window_run set_current] [expr {[dict get $gained i_bleed] + [dict get $gained i_11]}] 1e-14]}
+
 # parameter files that must stop the model
 set good [binary_parameters]
 foreach {name text} [list \
@@ -250,6 +338,8 @@ foreach {name text} [list \
     unknown "[spice::read_text [file join $work base.params]]cmp_gain 3\n" \
     twice "[spice::read_text [file join $work base.params]]vr 2.0\n" \
     garbled [string map {"vt 2.03\n" "vt 2.03 V\n"} [spice::read_text [file join $work base.params]]] \
+    window_missing [regsub -line {^i_window_5 .*\n} [spice::read_text [file join $work base.params]] ""] \
+    window_zero [regsub -line {^i_window_5 .*$} [spice::read_text [file join $work base.params]] "i_window_5 0"] \
     number [string map {"vt 2.03\n" "vt high\n"} [spice::read_text [file join $work base.params]]]] {
     set path [file join $work bad_$name.params]
     spice::write_text $path $text
@@ -306,6 +396,37 @@ exec vvp -n $vvp_bench +params=$path +nominal=$nominal +codes=all >& [file join 
 set uncal [model::read_figures [spice::read_text [file join $work bench_uncal.log]]]
 check bench_uncalibrated {[near [dict get $uncal inl_uncal_lsb] [expr {0.1 * 255}] 0.2] && [dict get $uncal worst_lsb] < 0.25} \
     "inl [dict get $uncal inl_uncal_lsb]"
+
+# analog counts of the first calibration: exact binary weights and a bleed of one count
+set weights [model::analog_weights [model::model_counts $all]]
+set exact 1
+for {set k 0} {$k < 12} {incr k} {
+    if {![near [dict get $weights $k] [expr {pow(2, $k + 1)}] 0.01]} {
+        set exact 0
+    }
+}
+check bench_analog_weights {$exact && [near [dict get $weights bleed] 1.0 0.01]} "weights $weights"
+
+# weights written over the calibration: element 11 read 50 counts high leaves it out of code
+# 128, which then gets elements 10 to 0, one element 0 short of 128 LSB; the bleed adds 1/32 LSB
+set loaded [dict create pedestal_sum 1600 bleed_weight 8]
+for {set k 0} {$k < 12} {incr k} {
+    dict set loaded weight_$k [expr {8 * int(pow(2, $k + 1))}]
+}
+dict set loaded weight_11 [expr {8 * (4096 + 50)}]
+set weights_path [file join $work loaded_weights.txt]
+model::write_weights $weights_path $loaded
+set own [run_bench bench_own [binary_parameters] +codes=agree +noise=0]
+set taken [run_bench bench_loaded [binary_parameters] +codes=agree +noise=0 +weights=$weights_path]
+check bench_weights_loaded {[dict get $taken stored_11] == 4146 && [dict get $taken stored_12] == 1600 \
+    && [dict get $taken stored_13] == 1 && [dict get $taken set_128] == 2047 && [dict get $own set_128] == 2048}
+check bench_weights_level {[near [dict get $taken level_128] [expr {128 - 0.0625 + 0.03125}] 0.001] \
+    && [near [dict get $own level_128] 128.03125 0.001]} "level [dict get $taken level_128]"
+spice::write_text [file join $work short_weights.txt] [regsub -line {^weight_7 .*\n} [spice::read_text $weights_path] ""]
+check bench_weights_missing {[fails {run_bench bench_short_weights [binary_parameters] +codes=agree +weights=[file join $work short_weights.txt]}]}
+spice::write_text [file join $work garbled_weights.txt] [string map {"weight_7 2048" "weight_7 2x48"} [spice::read_text $weights_path]]
+check bench_weights_garbled {[fails {run_bench bench_garbled_weights [binary_parameters] +codes=agree +weights=[file join $work garbled_weights.txt]}]}
+check bench_weights_unreadable {[fails {run_bench bench_no_weights [binary_parameters] +codes=agree +weights=[file join $work none.txt]}]}
 
 set phase [run_bench bench_phase [binary_parameters] +codes=phase +phase_steps=8 +noise=0]
 check bench_phase {[dict get $phase worst_lsb] < 0.1 && ![dict exists $phase inl_uncal_lsb]}
