@@ -1,31 +1,179 @@
 Agreement of the model with the transistors
 ===========================================
 
-The ``agree`` bench calibrates the whole circuit on transistors at one corner, writes the 16
-codes of the levels row and reads each level current, and runs the real-number model on the
-parameters of that corner's block simulations through the same sequence. ``agree.max_lsb`` is
-the largest difference of the 16 level currents. The specification's limit is 0.2 LSB.
+The real-number model takes its element currents, its capacitances, its edges and its
+comparator from block simulations at the corner and seed of the run (``tb/model_blocks.sp`` and
+``tb/model_comp.sp``, run by ``tb/model_lib.tcl``). A level delivers each element's dc current
+into out at 1.65 V. A measurement window drains int and o with each element's window current
+instead, which carries the measurement's gain. For elements 8 to 11 the blocks deck runs the
+element's window from its armed operating point until int crosses the level where vt sat during
+the pedestal's restore, and the same crossing of the pedestal is its reference. The charge of
+irst over the difference of the two times is the charge that the window takes from int and o.
+Less the charge that o brings from its arm level, over the model's window, it is the element's
+window current. Elements 0 to 7 and the bleed drain their dc current, because their windows
+differ from it by under 0.5 count and each window run adds about 1.5 s to a model sample, which
+must stay under 20 s.
 
-At every corner 12 to 15 of the 16 codes agree within 0.001 LSB, which shows that the element
-currents, their dependence on X and the search are modelled to well under the limit. The other
-codes differ by exactly the current of element 0 (0.21 to 0.25 LSB), because the two
-calibrations stored weights 1 to 6 counts apart and the search then kept element 0 on one side
-and not on the other. Element 11 reads 2 to 6 counts lower on the transistors than in the
-model, which is the measurement gain error of the ``gain_err`` row (0.08 to 0.13 %), and the
-rest of the differences are single counts of rounding. Element 0 is larger than the limit, so
-the row holds only if both calibrations make the same decision at all 16 codes.
+The ``agree`` bench calibrates the whole circuit on transistors (``tb/agree_system.sp``) and the
+model, each on its own, and compares the 16 level currents (``agree.max_lsb``, limit 0.2 LSB).
+It also prints both sides' weights from the comparator's analog crossing times, their largest
+difference (``agree.weight_diff_counts``, row ``weights_agree``, limit 1 count), and the level
+difference with the model searching on the transistors' stored weights
+(``agree.same_weights_lsb``). For each code at which the two calibrations choose different sets
+it prints the highest element that differs and the margin of that decision on each side's own
+weights, in counts.
+
+Block windows against the whole circuit
+---------------------------------------
+
+The table gives the weights of elements 8 to 11 in counts. The whole circuit's are from
+``signoff sim signoff/elmis.toml elem8 --corner CORNER --samples 0`` (analog counts less the
+pedestals' mean). The block figures are from scratch runs of the blocks deck's circuit with
+signoff's ngspice settings, one window each from the armed operating point, at commit d041c04.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Taken from
+     - 8
+     - 9
+     - 10
+     - 11
+   * - ss_cold
+     - whole circuit
+     - 744.39
+     - 1300.64
+     - 2274.63
+     - 3973.89
+   * - ss_cold
+     - block window, int crossing vt's level
+     - 744.35
+     - 1300.61
+     - 2274.50
+     - 3973.75
+   * - ss_cold
+     - block window, int 0.5 us after the mute edge times the joined capacitance
+     - 744.1
+     - 1300.2
+     - 2277.8
+     - 3994.6
+   * - ff_hot
+     - whole circuit
+     - 792.86
+     - 1387.18
+     - 2420.67
+     - 4233.52
+   * - ff_hot
+     - block window, int crossing vt's level
+     - 792.82
+     - 1387.09
+     - 2420.52
+     - 4233.36
+   * - ff_hot
+     - block window, int 0.5 us after the mute edge times the joined capacitance
+     - 793.4
+     - 1389.4
+     - 2432.7
+     - 4273.2
+
+Taken from the crossing, the block windows reproduce the whole circuit within 0.16 count, of
+which about 0.08 count at element 11 comes from the 500 ns step limit of the window runs. The
+bench's window runs also use device bypass, which moves these figures by under 0.12 count. Taken from
+int's voltage after the window, they read up to 21 counts high at ss_cold and 40 at ff_hot. The
+capacitance of int and o is not constant. By ac analysis at 10 kHz it falls from 3.478 pF at
+2.09 V to 3.440 pF at 1.42 V at ss_cold (at 1 MHz within 0.1 % of these), and with the
+comparator's input moved off int it stays within 0.03 % over the same range, so the comparator's
+input makes the difference.
+A restore counts the charge, not the voltage, so only a crossing of a fixed level gives the
+window's charge.
+
+A deck rerun outside signoff needs its ngspice init file (``SPICE_USERINIT_DIR`` set to the
+run's ``spice`` folder, which sets ``ngbehavior=hsa``). Without it the bleed current moved by
+0.36 % at ss_cold and the block windows of elements 8 to 11 read 0.1 to 0.5 count lower at
+ff_hot.
+
+Results
+-------
+
+Each agree figure is from ``signoff sim signoff/elmis.toml agree --corner CORNER`` with the drawn
+blocks extracted. The model figures are from ``signoff sim signoff/elmis.toml model --corner
+CORNER --samples 20``: yield is the mean of 20 seeds, the worst level the worst of 20 seeds over
+all 256 codes, and the calibration time and phase_err those of nominal devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - agree.max_lsb (limit 0.2)
+     - 0.251
+     - 0.0004
+     - 0.238
+   * - agree.weight_diff_counts (limit 1)
+     - 0.32
+     - 0.48
+     - 0.20
+   * - agree.same_weights_lsb
+     - 0.0006
+     - 0.0004
+     - 0.0006
+   * - codes whose sets differ
+     - 12, 128, 254
+     - none
+     - 40
+   * - model.yield_pct
+     - 100
+     - 100
+     - 100
+   * - model.worst_lsb
+     - 0.299
+     - 0.345
+     - 0.349
+   * - model.cal_time_us
+     - 778.3
+     - 792.2
+     - 762.2
+   * - model.phase_err_lsb
+     - 0.139
+     - 0.233
+     - 0.349
+   * - model.gain_err_pct over the seeds
+     - 0.074 to 0.100
+     - 0.110 to 0.139
+     - 0.083 to 0.108
+
+With the model searching on the transistors' stored weights the 16 levels agree within
+0.0006 LSB, so the element currents and their dependence on X are modelled well below the limit.
+The largest weight differences are those of elements 4 to 7, which drain their dc current in the
+model (0.48 count for element 7 at ss_cold). Elements 8 to 11 agree within 0.2 count.
+
+The codes that still differ choose sets one small element apart. At tt the trial sums at
+element 3 of code 12 and at element 1 of codes 128 and 254 exceed the target by 2, 2 and 1 counts
+on the transistors' weights, and fall 0, 0 and 2 counts short of it on the model's. At ff_hot the
+trial sum at element 2 of code 40 exceeds the target by 0.5 count on the transistors' weights and
+falls 0.5 count short on the model's. The stored weights behind them differ by one count
+(elements 3, 6 and 11 at tt, element 7 at ff_hot), where the analog weights differ by 0.09 to
+0.24 count and the crossing lies next to a count boundary. agree stays unmet in ``signoff/pending`` with these figures, as the
+plan's analysis of integer weights expects.
+
+With the gain in, the model's yield stays at 100 % at every corner. The worst level over the
+seeds is 0.30 to 0.35 LSB, against 0.33 to 0.37 LSB with dc windows, and phase_err rises from
+0.21, 0.12 and 0.18 LSB to 0.14, 0.23 and 0.35 LSB at tt, ss_cold and ff_hot.
 
 Attempts
 --------
 
-Each figure is from ``signoff sim signoff/elmis.toml agree --corner CORNER`` on the drawn
-blocks' extracted netlists.
+Each attempt was run with ``signoff sim signoff/elmis.toml agree --corner CORNER`` on the drawn
+blocks' extracted netlists. The first three rows are earlier attempts on the model's dc window.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 16 16 16
+   :widths: 52 16 16 16
 
-   * - Change to the model's parameters
+   * - Change
      - tt
      - ss_cold
      - ff_hot
@@ -37,14 +185,43 @@ blocks' extracted netlists.
      - 0.253
      - not run
      - not run
-   * - the comparator's crossing measured on the real int node in the block deck, since vt
-       sits 1.3 mV lower while the reset is open and the comparator's switching kicks int
+   * - the comparator's crossing measured on the real int node in the block deck
      - 0.253
      - 0.208
      - 0.239
+   * - 1: window currents of elements 8 to 11 from the block windows; weight_diff_counts 0.60,
+       0.64 and 0.72
+     - 0.253
+     - 0.208
+     - 0.238
+   * - 2: as 1, with the agree deck holding the reset closed at the operating point;
+       weight_diff_counts 0.32 and 0.48
+     - 0.250
+     - 0.208
+     - not run
+   * - 3: as 2, with the model's crossing phase from a second pedestal in the blocks deck;
+       weight_diff_counts 0.32, 0.48 and 0.20
+     - 0.251
+     - 0.0004
+     - 0.238
 
-The row stays unmet in ``signoff/pending`` with these figures. The model takes dc element
-currents, so it carries none of the transistors' measurement gain error. A transient of each
-element's window in the block deck took 18 s, longer than a model sample may take, and did not
-reproduce the weights of the whole circuit, so it was not kept. For the same reason the yield
-figures of the model, which leave out a gain error of about 0.1 %, are optimistic.
+Attempt 1 left every transistor weight 0.16 to 0.53 count above the model's, the bleed too. The
+co-simulated logic's outputs stay low for their first 50 ns output delay, so the operating point
+of the whole circuit left the reset open, with int and the irst pin at 3.76 V at tt. The pin
+then settled through its 2 pF for tens of us, and the first counted pedestals read 1.89, 0.28
+and 0.04 counts below the settled 171.25 at tt, which raised every weight by 0.28 count. Attempt 2
+holds the reset closed, which is the logic's reset state, until the logic has taken it over at
+0.5 us. The counted pedestals then lie within 0.012 count of each other.
+
+Attempt 2 still left the integer counts rounding differently on the two sides. The model's
+pedestal came from a run that starts at an operating point and crossed 0.13 count (tt) and 0.51
+count (ss_cold) later than the whole circuit's counted pedestals, which follow earlier
+measurements. A second pedestal 40 clocks after the first one's crossing, as the logic runs them,
+crosses within 0.03 count of the whole circuit's at both corners. The agree bench takes the
+comparator delay from it. The model bench leaves it out to keep its sample under 20 s, since the
+crossing phase of a seed is a free variable there and the phase_err row sweeps it over a half
+clock.
+
+Attempt 3 is the circuit as built. It meets agree at ss_cold, and leaves one to three codes at tt
+and ff_hot whose decisions lie within 2 counts of the target, where stored weights one count
+apart choose sets one small element apart.
