@@ -18,9 +18,7 @@ proc main {} {
     set include [spice::read_text [file join $root tb ctrl.inc]]
     spice::write_text [file join $directory ctrl.inc] [string map [list {$ROOT} $root] $include]
 
-    # a second pedestal in the blocks deck puts the model's crossings at the transistors' phase,
-    # which decides how each count rounds
-    set parameters [model::block_parameters $directory 1]
+    set parameters [model::block_parameters $directory]
 
     # the whole circuit on transistors
     set paths [list [spice::setting SIGNOFF_HEADER] [spice::setting SIGNOFF_NETLIST] \

@@ -1,6 +1,6 @@
-elmis model parameters: block operating points, capacitances, window edges, a pedestal and the element windows
+elmis model parameters: block operating points, capacitances, window edges, two pedestals and the element windows
 
-* header, netlist and kit cells of the run, and second_pedestal, written by tb/model_lib.tcl
+* header, netlist and kit cells of the run, written by tb/model_lib.tcl
 * into the run folder
 .include model_blocks.inc
 
@@ -201,41 +201,39 @@ end
 
 * The first pedestal starts from an operating point, and a second one that follows it by 40
 * clocks after its crossing, as the logic runs them, crosses about half a count earlier at
-* ss_cold, where the whole circuit's counted pedestals lie. The agree bench asks for it, since it
-* compares integer counts, whose rounding depends on that phase.
-if second_pedestal > 0
-  option bypass=0
-  let close = 100n*ceil(($pedestal_cmp + 100n)/100n)
-  let close_end = close + 1n
-  let release = close + 4u
-  let release_end = release + 1n
-  let start = release + 100n
-  let start_end = start + 1n
-  let mute = release + 900n
-  let mute_end = mute + 1n
-  let second_stop = release + 16.9u
-  set close = "$&close"
-  set close_end = "$&close_end"
-  set release = "$&release"
-  set release_end = "$&release_end"
-  set start = "$&start"
-  set start_end = "$&start_end"
-  set mute = "$&mute"
-  set mute_end = "$&mute_end"
-  set second_stop = "$&second_stop"
-  alter vcase dc = 16
-  alter @vrst_in[pwl] = [ 0 $supply 2.0u $supply 2.001u 0 $close 0 $close_end $supply $release $supply $release_end 0 ]
-  alter @vint_in[pwl] = [ 0 0 2.1u 0 2.101u $supply $close $supply $close_end 0 $start 0 $start_end $supply ]
-  alter @vmute_in[pwl] = [ 0 0 2.9u 0 2.901u $supply $close $supply $close_end 0 $mute 0 $mute_end $supply ]
-  save v(s_int_h) v(mute_h) v(cmp) v(vdd) v(vddh)
-  tran 0.2n $second_stop 0 50n
-  let half = 0.5*v(vdd)[0]
-  let half_h = 0.5*v(vddh)[0]
-  meas tran t_mute_second when v(mute_h)=half_h rise=2
-  meas tran t_cmp_second when v(cmp)=half rise=2
-  let result_t_mute_second = t_mute_second
-  let result_t_cmp_second = t_cmp_second
-  print result_t_mute_second result_t_cmp_second
-end
+* ss_cold, where the whole circuit's counted pedestals lie. The model takes its crossing phase
+* from the second one, since the rounding of every integer count depends on that phase.
+option bypass=0
+let close = 100n*ceil(($pedestal_cmp + 100n)/100n)
+let close_end = close + 1n
+let release = close + 4u
+let release_end = release + 1n
+let start = release + 100n
+let start_end = start + 1n
+let mute = release + 900n
+let mute_end = mute + 1n
+let second_stop = release + 16.9u
+set close = "$&close"
+set close_end = "$&close_end"
+set release = "$&release"
+set release_end = "$&release_end"
+set start = "$&start"
+set start_end = "$&start_end"
+set mute = "$&mute"
+set mute_end = "$&mute_end"
+set second_stop = "$&second_stop"
+alter vcase dc = 16
+alter @vrst_in[pwl] = [ 0 $supply 2.0u $supply 2.001u 0 $close 0 $close_end $supply $release $supply $release_end 0 ]
+alter @vint_in[pwl] = [ 0 0 2.1u 0 2.101u $supply $close $supply $close_end 0 $start 0 $start_end $supply ]
+alter @vmute_in[pwl] = [ 0 0 2.9u 0 2.901u $supply $close $supply $close_end 0 $mute 0 $mute_end $supply ]
+save v(s_int_h) v(mute_h) v(cmp) v(vdd) v(vddh)
+tran 0.2n $second_stop 0 50n
+let half = 0.5*v(vdd)[0]
+let half_h = 0.5*v(vddh)[0]
+meas tran t_mute_second when v(mute_h)=half_h rise=2
+meas tran t_cmp_second when v(cmp)=half rise=2
+let result_t_mute_second = t_mute_second
+let result_t_cmp_second = t_cmp_second
+print result_t_mute_second result_t_cmp_second
 .endc
 .end

@@ -227,11 +227,9 @@ proc model::derive_parameters {blocks comparator} {
     dict set p cmp_offset $static
     dict set p cmp_delay [expr {[result $blocks t_cmp] - $t_threshold}]
 
-    # a second pedestal, when the deck ran one, sets the phase of every crossing
-    if {[dict exists $blocks t_cmp_second]} {
-        set shift [expr {[result $blocks t_cmp_second] - [result $blocks t_mute_second] - [result $blocks t_cmp] + $t_mute}]
-        dict set p cmp_delay [expr {[dict get $p cmp_delay] + $shift}]
-    }
+    # the second pedestal sets the phase of every crossing
+    set shift [expr {[result $blocks t_cmp_second] - [result $blocks t_mute_second] - [result $blocks t_cmp] + $t_mute}]
+    dict set p cmp_delay [expr {[dict get $p cmp_delay] + $shift}]
     dict set p cmp_noise [expr {[result $comparator onoise] / pow(10.0, [result $comparator gain_db] / 20.0)}]
 
     # Window currents: a windowed element drains int and o in the model with the charge that its
@@ -257,8 +255,8 @@ proc model::derive_parameters {blocks comparator} {
 }
 
 # both decks of one run, in the run folder; the comparator deck takes vt and the slope from the
-# first. The blocks deck runs a second pedestal when second_pedestal is 1.
-proc model::block_parameters {directory {second_pedestal 0}} {
+# first
+proc model::block_parameters {directory} {
     set header [spice::setting SIGNOFF_HEADER]
     set netlist [spice::setting SIGNOFF_NETLIST]
     set kit [file join $directory kit_cells.spice]
@@ -266,7 +264,7 @@ proc model::block_parameters {directory {second_pedestal 0}} {
 
     set includes [include_lines [list $header $netlist $kit]]
 
-    place_deck $directory model_blocks.sp [concat $includes [list ".csparam second_pedestal = $second_pedestal"]]
+    place_deck $directory model_blocks.sp $includes
     set blocks [read_results [spice::run $directory model_blocks.sp]]
 
     # the static trip lies below what the ramp had reached when cmp rose; the deck sweeps 14 mV

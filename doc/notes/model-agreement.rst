@@ -217,10 +217,12 @@ Attempt 2 still left the integer counts rounding differently on the two sides. T
 pedestal came from a run that starts at an operating point and crossed 0.13 count (tt) and 0.51
 count (ss_cold) later than the whole circuit's counted pedestals, which follow earlier
 measurements. A second pedestal 40 clocks after the first one's crossing, as the logic runs them,
-crosses within 0.03 count of the whole circuit's at both corners. The agree bench takes the
-comparator delay from it. The model bench leaves it out to keep its sample under 20 s, since the
-crossing phase of a seed is a free variable there and the phase_err row sweeps it over a half
-clock.
+crosses within 0.03 count of the whole circuit's at both corners. The blocks deck runs it for
+both the agree and the model bench, and the model takes its comparator delay from it. It costs
+8.6 s of CPU at ss_cold (the blocks deck of a ``signoff sim signoff/elmis.toml model --corner
+ss_cold --samples 0`` run took 22.0 s alone in ngspice, against 13.4 s without the second
+pedestal), so a model sample takes about 24 s against the plan's 20 s. The model is then the same
+in the model and agree benches, which is worth more than the time.
 
 Attempt 3 is the circuit as built. It meets agree at ss_cold, and leaves one to three codes at tt
 and ff_hot whose decisions lie within 2 counts of the target, where stored weights one count

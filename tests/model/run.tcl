@@ -163,6 +163,9 @@ proc known_blocks {} {
     dict set blocks t_started 2.1525e-6
     dict set blocks vt_restore 2.228
     dict set blocks t_cmp 10e-6
+    # second pedestal at the first one's phase
+    dict set blocks t_mute_second 20e-6
+    dict set blocks t_cmp_second [expr {20e-6 + 10e-6 - 2.9030e-6}]
     # pedestal window 9 us to the crossing; elements 8 to 11 (cases 17 to 20) 62, 80, 100 and 120 us more
     dict set blocks window_start_16 2.1025e-6
     dict set blocks window_cross_16 11.1025e-6
@@ -201,8 +204,9 @@ check window_gain_missing {[fails {model::window_gain_pct $derived 7}]}
 check derive_window_missing {[fails {model::derive_parameters [dict remove [known_blocks] window_cross_19] $comparator}]}
 check derive_window_empty {[fails {model::derive_parameters [dict replace [known_blocks] window_cross_18 11.1e-6] $comparator}]}
 # a second pedestal crossing 25 ns earlier after its mute edge moves the comparator delay with it
-set second [model::derive_parameters [dict merge [known_blocks] [dict create t_mute_second 20e-6 t_cmp_second [expr {20e-6 + 10e-6 - 2.9030e-6 - 25e-9}]]] $comparator]
+set second [model::derive_parameters [dict replace [known_blocks] t_cmp_second [expr {20e-6 + 10e-6 - 2.9030e-6 - 25e-9}]] $comparator]
 check derive_second_pedestal {[near [expr {[dict get $second cmp_delay] - [dict get $derived cmp_delay]}] -25e-9 1e-15]}
+check derive_second_missing {[fails {model::derive_parameters [dict remove [known_blocks] t_cmp_second] $comparator}]}
 check derive_missing {[fails {model::derive_parameters [dict remove [known_blocks] c_joined] $comparator}]}
 check derive_no_current {[fails {model::derive_parameters [dict replace [known_blocks] i_out_3 5e-9] $comparator}]}
 
