@@ -6,13 +6,7 @@ elmis whole circuit against the real-number model: on-chip calibration and the 1
 .include $ROOT/spice/elmis_top.spice
 
 xtop ibias irst out l_sel11 l_sel10 l_sel9 l_sel8 l_sel7 l_sel6 l_sel5 l_sel4 l_sel3 l_sel2 l_sel1 l_sel0
-+ m_s_rst l_s_dump l_s_int l_s_elec l_mute l_cal_on cmp vdd vddh 0 elmis_top
-
-* The co-simulated logic's outputs stay low for their first 50 ns output delay, so the operating
-* point would leave the reset open, with int and the irst pin near vddh. The pin then settles
-* through its 2 pF for tens of us, into the first pedestals of the calibration. The bench holds
-* the reset closed, which is the logic's reset state, and hands s_rst to the logic at 0.5 us.
-brst m_s_rst 0 v = time < 0.5u ? v(vdd) : v(l_s_rst)
++ l_s_rst l_s_dump l_s_int l_s_elec l_mute l_cal_on cmp vdd vddh 0 elmis_top
 
 * bench references
 iref 0 ibias 1u

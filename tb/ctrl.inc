@@ -27,7 +27,13 @@ actrl [d_rstn d_clk d_cal d_wr d_stim d_cmp d_code7 d_code6 d_code5 d_code4 d_co
 aout [d_busy d_err d_cal_on d_s_rst d_s_dump d_s_int d_s_elec d_mute
 + d_sel11 d_sel10 d_sel9 d_sel8 d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0
 + d_rd13 d_rd12 d_rd11 d_rd10 d_rd9 d_rd8 d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0]
-+ [l_busy l_err l_cal_on l_s_rst l_s_dump l_s_int l_s_elec l_mute
++ [l_busy l_err l_cal_on c_s_rst l_s_dump l_s_int l_s_elec l_mute
 + l_sel11 l_sel10 l_sel9 l_sel8 l_sel7 l_sel6 l_sel5 l_sel4 l_sel3 l_sel2 l_sel1 l_sel0
 + l_rd13 l_rd12 l_rd11 l_rd10 l_rd9 l_rd8 l_rd7 l_rd6 l_rd5 l_rd4 l_rd3 l_rd2 l_rd1 l_rd0] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+
+* The logic's outputs stay low for their first 50 ns output delay, so the operating point would
+* leave the reset open, with int and the irst pin near vddh, and the pin would settle through its
+* 2 pF for tens of us, into the first pedestals. The reset is held closed, the logic's reset
+* state, until the logic has taken s_rst over at 0.5 us.
+brst l_s_rst 0 v = time < 0.5u ? v(vdd) : v(c_s_rst)
