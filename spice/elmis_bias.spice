@@ -49,6 +49,15 @@ xmn3a nc3a ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58
 xmn3b nc3 ibias nc3a vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmc3 ibp_amp vdd nc3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* amplifier bias, another 100 nA during calibration
+* the loop's crossover rises from about 0.6 to 0.9 MHz while o ramps, so X lags less and the
+* large elements lose less of their window charge. A third 100 nA left 45.2 deg at ff_hot with the bleed alone
+xmn3c nc3c ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn3d nc3d ibias nc3c vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmc3b nc3e vdd nc3d vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* enable, thick because ref_en_h swings to vddh
+xms3 ibp_amp ref_en_h nc3e vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * vr, thick pfet follower on a thin lvt pfet diode below vdd: sinks the restore current and the reset's kick
 * vdd rises at the fast corner while both thresholds fall, so vr rises from 2.06 V at ss_cold to
 * 2.50 V at ff_hot, and int stays above 1.4 V with element 11. A stack from vss gave 1.79 V at
