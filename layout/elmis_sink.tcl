@@ -499,6 +499,30 @@ wire m1 [xof xcasd B] [yof xcasd B] [xof xcasd B] $cascode
 via m1 m2 [xof xcasd B] $cascode
 wire m2 [xof xcasd B] $cascode $gdump $cascode
 
+# gdump along o on m3, hopping the gate riser on m4
+# gdump rises to the gate voltage as the mute switch pulls the gate down, so about 1.2 fF from gdump
+# into o returns the charge that the falling gate sends into o through the cascode
+set hop [expr {[xof xidp R] + 0.16}]
+set start [expr {[edge xcgate right] + 2.7}]
+set end [expr {[xof xarm R] + 0.045}]
+rect m2 [expr {$start - 0.7}] [expr {$node - 0.15}] $end [expr {$node + 0.15}]
+rect m3 $start [expr {$node - 0.28}] [expr {$hop - 0.8}] [expr {$node + 0.28}]
+rect m3 [expr {$hop + 0.8}] [expr {$node - 0.28}] $end [expr {$node + 0.28}]
+via m3 m4 [expr {$hop - 0.8}] $node
+via m3 m4 [expr {$hop + 0.8}] $node
+wire m4 [expr {$hop - 0.8}] $node [expr {$hop + 0.8}] $node
+rect m3 [expr {$gdump - 0.25}] [expr {$node - 0.15}] [expr {$gdump + 0.25}] $cascode
+
+# o again on m4 over both stretches, reached past their outer ends
+set tap [expr {$end + 0.7}]
+rect m2 $end [expr {$node - 0.07}] $tap [expr {$node + 0.07}]
+via m2 m4 $tap $node
+rect m4 [expr {$hop + 1.5}] [expr {$node - 0.28}] [expr {$tap + 0.19}] [expr {$node + 0.28}]
+set tap [expr {$start - 0.7}]
+via m2 m4 $tap $node
+rect m2 [expr {$tap - 0.185}] [expr {$node - 0.185}] $start [expr {$node + 0.185}]
+rect m4 [expr {$tap - 0.19}] [expr {$node - 0.28}] [expr {$hop - 1.5}] [expr {$node + 0.28}]
+
 # x between the cascodes, vddh to the dummy cascode drain
 wire m1 [xof xcas R] [yof xcas R] [xof xcasd L] [yof xcasd L]
 mark x m1 [expr {([xof xcas R] + [xof xcasd L]) / 2}] [yof xcas R]
