@@ -1,10 +1,13 @@
 * window of one measurement, between the rises of s_int_h and mute_h through half of vddh
 let vddh_half = 0.5*v(vddh)[0]
 let edge = window_measurement + 1
-unlet t_open t_close int_low
+unlet t_open t_close int_low window_length
 meas tran t_open when v(xtop.s_int_h)=$&vddh_half rise=$&edge from=$&t_cal
 meas tran t_close when v(xtop.mute_h)=$&vddh_half rise=$&edge from=$&t_cal
-let window_err_ns = (t_close - t_open - 8*2*half_clock)*1e9
+* the length comes from one trig-targ measure, because each time found by when keeps seven
+* digits, which late in a calibration is 0.1 ns
+meas tran window_length trig v(xtop.s_int_h) val=$&vddh_half rise=$&edge td=$&t_cal targ v(xtop.mute_h) val=$&vddh_half rise=$&edge td=$&t_cal
+let window_err_ns = (window_length - 8*2*half_clock)*1e9 + 0*t_open + 0*t_close
 echo "window_err_ns = $&window_err_ns"
 let t_to = t_close + 0.1u
 meas tran int_low min v(xtop.int) from=$&t_open to=$&t_to

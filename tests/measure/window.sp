@@ -6,6 +6,7 @@ window of one measurement and o against int at each window start
 *@ early window_err_ns -0.3 1e-6
 *@ early int_min_v 1.2 1e-6
 *@ early o_minus_int_mv -40 1e-6
+*@ fine window_err_ns 0.04 0.005
 *@ short window_err_ns fails
 *@ short int_min_v fails
 *@ short o_minus_int_mv fails
@@ -110,6 +111,17 @@ alterparam offset_last=25m
 reset
 tran 20n 113u
 let window_measurement = 3
+.include $ROOT/tb/measure/window.sp
+
+* a length off the seven-digit grid of a time found late in the run
+echo "case fine"
+alterparam window_start=111u
+alterparam window_error=0.04n
+alterparam offset_first=-25m
+alterparam offset_last=40m
+reset
+tran 20n 113u
+let window_measurement = 21
 .include $ROOT/tb/measure/window.sp
 
 * the run ends before the last window opens
