@@ -299,8 +299,8 @@ ff_vddh_low, with no err and calibration in 796 and 755 us.
 The nominal levels at ff_hot read 0.287 LSB against 0.118 LSB before attempt 5, and attempt 4
 alone (commit 1ce2c11, ``system --corner ff_hot --samples 0``) still reads 0.118 LSB. Codes
 23 and 39 now choose a set without element 0 (22.759 and 38.713 LSB), which is one element 0
-(0.293 LSB) below their earlier levels. The worst level of the levels
-and levels_mismatch rows together fell from 0.329 LSB in the last CI run to 0.287 LSB.
+(0.293 LSB) below their earlier levels. The worst level of the levels and levels_mismatch rows
+together fell from 0.329 LSB in the last CI run to 0.287 LSB.
 
 Scratch variants at ss_cold, not kept: the amplifier bias doubled at all times on the
 schematics (c from -0.043 to -0.033 % a microampere, element 8 unchanged), and a thick nfet of
