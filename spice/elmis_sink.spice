@@ -47,7 +47,7 @@ xgdumpn amp mute_h gdump vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=0.42 nf=1 ad=0.1
 xgdumpp amp mute_b gdump vddh sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * the drawing runs gdump along o for about 1.2 fF. gdump rises to the gate voltage as the gate
 * falls at the window end, which returns the charge that the gate sends into o through the cascode.
-* the kit's smallest drawn capacitor is 4.4 fF, so this one is wiring, in the extracted netlist only
+* the kit's smallest capacitor with a layout cell is 4.4 fF, so this one is wiring, in the extracted netlist only
 xdoff gdump mute_b vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * steering inverters
