@@ -28,6 +28,12 @@ the specification states at the typical corner only (idd). ``signoff sim`` runs 
 schematics of every block here, including the two drawn ones, whose extracted netlists
 ``signoff run`` holds to the rows at the three corners.
 
+The tables below are from ``make crossings`` on the circuit of commit 6aaed1f, with the boost
+amplifier's calibration bias and the gdump coupling of the drawn sink (which the schematic
+runs here leave out). Every row held at every crossing. The least phase margin is 48.0 deg at
+ss_low, against 57.0 deg before the calibration bias was raised, because the loop cases with o
+on int now run at twice the amplifier's bias.
+
 .. begin of the part written by tb/crossings.tcl from build/crossings
 
 Crossings
@@ -136,45 +142,45 @@ reads ``failed``, and a figure printed without a number reads ``no value``.
    * - loop
      - ``pm_deg``
      - at least 45
-     - 63.1
-     - 57.02
-     - 59.06
-     - 59.23
-     - 64.21
-     - 58.39
+     - 55.04
+     - 48.03
+     - 49.9
+     - 50.11
+     - 55.93
+     - 49.45
    * - zout
      - ``min_gohm``
      - at least 1
      - 1.229
      - 1.689
-     - 1.692
-     - 1.708
-     - 2.129
-     - 2.13
+     - 1.698
+     - 1.706
+     - 2.135
+     - 2.135
    * - pulse
      - ``q_err_lsb``
      - at most 0.5
-     - 0.03773
-     - 0.02628
-     - 0.02709
-     - 0.02765
-     - 0.03064
-     - 0.0297
+     - 0.03534
+     - 0.02585
+     - 0.02718
+     - 0.02739
+     - 0.03043
+     - 0.02944
    * - idd
      - ``supply_ua``
      - at most 8
-     - 3.8
-     - 3.778
-     - 3.847
-     - 3.902
-     - 3.852
-     - 3.852
+     - 3.877
+     - 3.856
+     - 4.014
+     - 4.251
+     - 3.97
+     - 3.97
 
 Rows as signoff printed them, each at its worst crossing:
 
-- row loop, met on the schematic: 57.0209 deg (at least 45) at ss_low; 6 values from 57.021 to 64.212
-- row zout, met on the schematic: 1.22945 GOhm (at least 1) at ss_vddh_high; 6 values from 1.2294 to 2.1302
-- row pulse, met on the schematic: 0.037735 LSB (at most 0.5) at ss_vddh_high; 6 values from 0.026282 to 0.037735
-- row idd, met on the schematic: 3.90175 uA (at most 8) at ff_vddh_low; 6 values from 3.778 to 3.9017
+- row loop, met on the schematic: 48.0335 deg (at least 45) at ss_low; 6 values from 48.033 to 55.929
+- row zout, met on the schematic: 1.22933 GOhm (at least 1) at ss_vddh_high; 6 values from 1.2293 to 2.1354
+- row pulse, met on the schematic: 0.0353419 LSB (at most 0.5) at ss_vddh_high; 6 values from 0.025855 to 0.035342
+- row idd, met on the schematic: 4.250629 uA (at most 8) at ff_vddh_low; 6 values from 3.8556 to 4.2506
 
 .. end of the part written by tb/crossings.tcl

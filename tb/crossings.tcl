@@ -95,7 +95,10 @@ foreach {bench name} $figures {
             set cell "failed"
             lappend failures "$bench at $crossing: [string range $printed 0 160]"
         } else {
-            set value [figure_value $runs/$bench/spec/$bench/$crossing/run.log $name]
+            # a deck's figures are in run.log, a command bench's in command.log
+            set folder $runs/$bench/spec/$bench/$crossing
+            set log [expr {[file exists $folder/run.log] ? "$folder/run.log" : "$folder/command.log"}]
+            set value [figure_value $log $name]
             if {[regexp $number $value]} {
                 set cell [format %.4g $value]
             } else {
