@@ -28,11 +28,11 @@ the specification states at the typical corner only (idd). ``signoff sim`` runs 
 schematics of every block here, including the two drawn ones, whose extracted netlists
 ``signoff run`` holds to the rows at the three corners.
 
-The tables below are from ``make crossings`` on the circuit of commit 6aaed1f, with the boost
-amplifier's calibration bias and the gdump coupling of the drawn sink (which the schematic
-runs here leave out). Every row held at every crossing. The least phase margin is 48.0 deg at
-ss_low, against 57.0 deg before the calibration bias was raised, because the loop cases with o
-on int now run at twice the amplifier's bias.
+The tables below are from ``make crossings`` on the circuit of commit 6aaed1f, and every row
+held at every crossing. The least phase margin, 48.0 deg at ss_low, is the loop with o on int
+and the bleed alone (``pm_int_bleed_deg``), which runs at the amplifier's calibration bias of
+twice its stimulation bias. With o on the electrode the least margin there is 57.0 deg, as
+before that bias was raised.
 
 .. begin of the part written by tb/crossings.tcl from build/crossings
 
