@@ -8,8 +8,9 @@ vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
 
 * the comparator and the logic's input on cmp come first in every deck of a run, so that
-* they draw the same mismatch here and in the comparator deck
-xcomp int vt ibn_cmp 0 cmp vdd vddh 0 elmis_comp
+* they draw the same mismatch here and in the comparator deck. It is powered down in the level
+* cases, as in elmis_top, since its bias from elmis_bias is off there
+xcomp int vt ibn_cmp pd_h cmp vdd vddh 0 elmis_comp
 xcmpload cmp 0 0 vdd vdd cmp_nc sky130_fd_sc_hd__buf_2
 vibn ibn_bias ibn_cmp 0
 
@@ -25,13 +26,13 @@ crst irst 0 2p
 *   0 the bleed, 1 to 12 element k alone, 13 all, with o on out at 1.65 V
 *   14 and 15 the bleed and all with the element drains raised by drain_offset
 *   16 the bleed and 17 to 20 elements 8 to 11, armed on vrr as in calibration
-* the calibration references stay on in every case, so that no node floats; the element
-* currents do not depend on them
+* ref_en_h is high in the calibration cases only, as in the whole circuit, because it also
+* doubles the boost amplifier's bias, and a level is delivered at the stimulation bias
 .param drain_offset = 0.02
 vcase case 0 dc 0
 .func tri(d) {max(0, 1 - abs(d))}
 bcal cal 0 v = v(case) > 15.5 ? 1 : 0
-vref_en ref_en_h 0 {vddh}
+bref_en ref_en_h 0 v = {vddh}*v(cal)
 bpd pd_h 0 v = {vddh}*(1 - v(cal))
 belec s_elec_h 0 v = {vddh}*(1 - v(cal))
 vdump s_dump_h 0 0
@@ -50,14 +51,17 @@ bsel10 sel10 0 v = {vdd}*(tri(v(case) - 11) + tri(v(case) - 13) + tri(v(case) - 
 bsel11 sel11 0 v = {vdd}*(tri(v(case) - 12) + tri(v(case) - 13) + tri(v(case) - 15) + tri(v(case) - 20))
 
 * reset release at 2.0 us, window start at 2.1 us and mute 8 clocks later, each through the
-* logic's output buffer and a level shifter, as in elmis_top
-vrst_in rst_a 0 dc {vdd} pwl(0 {vdd} 2.0u {vdd} 2.001u 0)
+* logic's output buffer and a level shifter, as in elmis_top. The sources stay flat until the
+* transients below give them their edges: where a dc point does not converge, ngspice falls back
+* to a transient of its own and takes the sources' values at its end, which would release the
+* reset, join o to int and mute the cascode in a level case
+vrst_in rst_a 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 xbrst rst_a 0 0 vdd vdd rst_b sky130_fd_sc_hd__buf_2
 xlrst rst_b s_rst_h rst_nc vdd vddh 0 elmis_lshv
-vint_in int_a 0 dc 0 pwl(0 0 2.1u 0 2.101u {vdd})
+vint_in int_a 0 dc 0 pwl(0 0 1 0)
 xbint int_a 0 0 vdd vdd int_b sky130_fd_sc_hd__buf_2
 xlint int_b s_int_h int_nc vdd vddh 0 elmis_lshv
-vmute_in mute_a 0 dc 0 pwl(0 0 2.9u 0 2.901u {vdd})
+vmute_in mute_a 0 dc 0 pwl(0 0 1 0)
 xbmute mute_a 0 0 vdd vdd mute_b sky130_fd_sc_hd__buf_2
 xlmute mute_b mute_h mute_nc vdd vddh 0 elmis_lshv
 
@@ -133,6 +137,9 @@ alter rpath = 1e15
 alter iprobe ac = 0
 alter vrst_in dc = {vdd}
 alter vint_in dc = 0
+alter @vrst_in[pwl] = [ 0 $supply 2.0u $supply 2.001u 0 ]
+alter @vint_in[pwl] = [ 0 0 2.1u 0 2.101u $supply ]
+alter @vmute_in[pwl] = [ 0 0 2.9u 0 2.901u $supply ]
 save v(int) v(s_rst_h) v(s_int_h) v(mute_h) v(vt) v(cmp) v(vdd) v(vddh) i(vibn)
 tran 0.2n 18.9u 0 50n
 let half = 0.5*v(vdd)[0]
