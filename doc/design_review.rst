@@ -267,3 +267,62 @@ gate. The revised plan was then read again with short runs at ss 0 C and ff 70 C
      - minor
      - vr follows vdd through a thin lvt pfet diode and rises to 2.5 V at ff_hot.
      - ``elem8`` bench, ``int_min_v``; row ``gain_err`` at ff_hot
+
+Review of the built specification
+---------------------------------
+
+The landing that closed the corners, drew the DAC array and the sink and added the model, the
+logic flow and the datasheet was reviewed from a clean clone's CI run, by reading the netlists,
+the model and its benches, and by taking that run's element-bench and model folders apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The model's windows drained int with each element's dc current, so its weights lay 1 to
+       6 counts from the transistors' and its yield left out the measurement's gain error of
+       0.08 to 0.13 %.
+     - serious
+     - Each of elements 8 to 11 drains int and o in the model with the charge that its window
+       takes in the blocks deck, less node o's arm share. Elements 0 to 7 and the bleed keep
+       their dc current, since their windows differ from it by under 0.5 count.
+     - row ``weights_agree`` (``agree.weight_diff_counts``, 1 count, every corner); the
+       ``model`` bench prints ``gain_pct_8`` to ``gain_pct_11``; rows ``yield`` and
+       ``yield_stretch`` with the gain in
+   * - 33
+     - agree compares two calibrations whose integer weights can round apart, and element 0
+       (0.26 LSB) exceeds the row's 0.2 LSB, so a code near a decision differs by a whole
+       small element.
+     - serious
+     - agree stays as locked. weights_agree holds the analog weights, and the bench prints the
+       level difference with the model searching on the transistors' stored weights and each
+       code whose sets differ, with its margin to the decision on both sides.
+     - row ``agree``; ``agree.same_weights_lsb``, ``agree.flipped_codes`` and the
+       ``flip_*`` figures
+   * - 34
+     - The measurement's gain error (0.083 to 0.127 %) comes from o's arm level falling with
+       the element's current, a constant charge on elements 8 to 10, and X lagging while o
+       ramps.
+     - serious
+     - Partly fixed. The boost amplifier's bias doubles to 200 nA during calibration only,
+       which cuts the square-law loss by about a quarter, and the drawn sink runs gdump
+       between two plates of o (1.2 fF) so that the falling cascode gate's charge into o is
+       returned at the window end. A fit shows almost no constant part. The row stays unmet
+       in ``signoff/pending``, since the square-law loss alone spreads elements 8 to 11 over
+       about 0.07 %.
+     - row ``gain_err``; ``doc/notes/measurement-gain.rst``, attempts 4 to 6
+   * - 35
+     - The flow left four slew violators at the slow corner on the net that drives s_elec,
+       outside ``flow_violations``, because the repair step treats logic reached by the stim
+       clock as clock network.
+     - minor
+     - After the clock tree each net with a slew, capacitance or fanout violator is repaired
+       on its own (the s_elec driver becomes a nor4_4), and ``flow_violations`` counts those
+       violators at the slow, fast and typical corners.
+     - row ``flow_violations``; ``tests/flow/figures.tcl``
