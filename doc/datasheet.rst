@@ -119,7 +119,7 @@ domain, so a host edge wakes the clock by itself.
      - about 5.9 us
      - 12 clocks of search and 40 clocks of settling, after synchronisation
    * - calibration, cal edge to busy low
-     - 762 to 793 us
+     - 759 to 790 us
      - transistors and model (see below)
 
 A write may come at any time. A write during stim or busy is held, and when several arrive
@@ -154,7 +154,7 @@ following steps at 10 MHz:
      - Action
    * - settle
      - 100
-     - comparator, vt and the arming follower on, int held at vr
+     - comparator, vt and the arming follower on, the boost amplifier's bias doubled, int held at vr
    * - arm
      - 40
      - the element (none for a pedestal) on, int held at vr, node o on vrr
@@ -232,7 +232,7 @@ Every bit reads 0 after reset, and bits 0 and 1 stay 0 until the first stim edge
 Electrical characteristics
 --------------------------
 
-The figures below come from one run of ``bash .ci/run`` on a clean clone (commit bf0f701, 26 minutes on 8 cores), which
+The figures below come from one run of ``bash .ci/run`` on a clean clone (commit 2c6cc47, 28 minutes on 8 cores), which
 runs ``signoff run signoff/elmis.toml`` at the corners tt (1.8 V, 27 C, vddh 3.3 V), ss_cold
 (1.62 V, 0 C, vddh 3.0 V, passives high) and ff_hot (1.98 V, 70 C, vddh 3.6 V, passives low).
 The DAC array and the sink core are simulated from their extracted layouts (capacitance only)
@@ -257,15 +257,15 @@ transient.
    * - Level error after calibration, worst of the 16 codes
      -
      -
-     - 0.192
-     - 0.192
+     - 0.140
+     - 0.140
      - LSB
      - extracted (system)
    * - Same, with mismatch
      - 3
      -
-     - 0.235
-     - 0.329
+     - 0.239
+     - 0.239
      - LSB
      - extracted (system)
    * - Levels within 0.5 LSB, all 256 codes
@@ -278,13 +278,13 @@ transient.
    * - Worst level error of all 256 codes
      - 20
      -
-     - 0.368
-     - 0.368
+     - 0.334
+     - 0.365
      - LSB
      - model (model)
    * - Uncalibrated level error with the nominal weights, against k LSB
-     - 
-     - 7.0
+     -
+     - 6.8
      - 15.9
      - 24.2
      - LSB
@@ -299,15 +299,15 @@ transient.
    * - Code 128 pulse into the electrode, error of its charge
      -
      -
-     - 0.140
-     - 0.140
+     - 0.109
+     - 0.109
      - LSB
      - extracted (system)
    * - 100 us full-scale pulse, charge against its dc current
      -
      -
-     - 0.028
-     - 0.031
+     - 0.030
+     - 0.034
      - LSB
      - extracted (pulse)
    * - Output impedance at 6 uA, out from 0.8 to 3.0 V
@@ -319,8 +319,8 @@ transient.
      - extracted (zout)
    * - Phase margin of the cascode loop, bleed alone to all elements on
      -
-     - 58.5
-     - 61.5
+     - 49.5
+     - 52.8
      -
      - deg
      - extracted (loop)
@@ -341,35 +341,35 @@ transient.
    * - Element 7 measured on chip against its dc current
      - 5
      -
-     - 0.79
-     - 0.96
+     - 0.56
+     - 0.56
      - nA
      - extracted (elem8)
    * - Measurement gain error, elements 8 to 11 (limit 0.04 %, unmet)
      - 3
-     - 0.083
-     - 0.087
-     - 0.127
+     - 0.047
+     - 0.047
+     - 0.089
      - %
      - extracted (elem8)
    * - Calibration time
      -
-     - 762
-     - 778
-     - 793
+     - 760
+     - 776
+     - 790
      - us
-     - extracted (system), model within 1 us
+     - extracted (system), model within 2 us
    * - Calibration time, +15 mV comparator offset and every element 10 % high
      -
-     - 890
-     - 914
-     - 937
+     - 887
+     - 911
+     - 933
      - us
      - model (model)
    * - vt less int at the window start
      - 20
-     - 13.1
-     - 15.2
+     - 9.3
+     - 10.7
      -
      - mV
      - model (model)
@@ -396,24 +396,41 @@ transient.
      - transistor level (idd)
    * - Model against transistors, 16 level currents (limit 0.2 LSB, unmet)
      -
-     - 0.208
-     - 0.253
-     - 0.253
+     - 0.0004
+     - 0.0006
+     - 0.238
      - LSB
      - model and extracted (agree)
+   * - Model against transistors, weights of elements 0 to 11 and the bleed
+     -
+     - 0.10
+     - 0.10
+     - 0.26
+     - counts
+     - model and extracted (agree)
+   * - Measurement gain error in the model, elements 8 to 11
+     - 20
+     - 0.061
+     - 0.061
+     - 0.101
+     - %
+     - model (model)
 
 The logic is timed and routed by the kit's stock OpenROAD flow (``flow`` bench). Its worst
-setup or hold slack is 0.175 ns (hold at the fast corner) with a 5 % derate, and the routed
-design has no routing, DRC or antenna violation. Four slew violations remain at the slow
-corner on the net that drives s_elec, which drives only a buf_2. OpenSTA gives 1.0 uW for the
-idle logic at 10 MHz from the typical Liberty. The logic bench around the model runs 38 checks
+setup or hold slack is 0.175 ns (hold at the fast corner) with a 5 % derate. The routed design
+has no routing, DRC or antenna violation, and OpenSTA finds no slew, capacitance or fanout
+violator at the slow, fast and typical corners, since after the clock tree each net with one
+is repaired on its own (the driver of s_elec becomes a nor4_4). OpenSTA gives 1.0 uW for the
+idle logic at 10 MHz from the typical Liberty. The logic bench around the model runs 60 checks
 and the reset test leaves no output bit unknown.
 
 Two rows of the specification are not met. The measurement's gain error for elements 8 to 11
-reads 0.08 to 0.13 % against 0.04 %, and the model's level currents differ from the
-transistors' by up to 0.25 LSB against 0.2 LSB at a few codes, where the two calibrations'
-stored weights lie a count or more apart and their searches keep element 0 (about 0.25 LSB)
-on one side and not on the other. Both are listed with their attempts in ``signoff/pending``.
+reads 0.047 to 0.089 % over three seeds against 0.04 %, because X lags while o ramps and
+element 11 loses a share of its window that grows as the square of its current. The model's
+level currents differ from the transistors' by 0.238 LSB against 0.2 LSB at one code at
+ff_hot (255), where the two calibrations' stored weights of element 11 lie a count apart and
+their searches keep element 2 on one side and not on the other; at tt and ss_cold they agree
+within 0.0006 LSB. Both are listed with their attempts in ``signoff/pending``.
 
 Typical curves
 --------------
@@ -460,4 +477,4 @@ elmis_sink the cascode and its copy, the boost amplifier, the mute and the steer
 659 um2. Both pass the kit's KLayout DRC, Magic's full rules and LVS.
 
 The plots are drawn by ``make plots`` (``doc/plots.tcl``) from the run folders of a
-``signoff run``.
+``signoff run``; those here are from the CI run of commit 2c6cc47 that gives the table above.

@@ -319,8 +319,11 @@ Open
 ----
 
 The row stays in ``signoff/pending`` with its best figure, 0.089 % at ss_cold with three seeds
-(attempt 5). What is left is the square-law loss, which spreads elements 8 to 11 over about
-0.1 % at every corner, and a gain b that is larger at ss_cold than at ff_hot. The loop's margin
+(attempt 5). The clean clone's CI run of commit 2c6cc47 gives the same 0.047, 0.089 and
+0.072 % at tt, ss_cold and ff_hot. What is left is the square-law loss, which spreads elements
+8 to 11 over 0.064 to 0.075 % in that run (element 8 less element 11, in each of its nine
+element runs), and a
+gain b that is larger at ss_cold than at ff_hot. The loop's margin
 with the bleed alone bounds the calibration bias, so a smaller loss needs the loop compensated
 otherwise (a zero in series with the compensation MIM, for example) or a cascode whose drain
 moves its gate less. The levels rows hold with the gain as it is, since the error is under

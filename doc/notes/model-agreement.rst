@@ -12,7 +12,7 @@ irst over the difference of the two times is the charge that the window takes fr
 Less the charge that o brings from its arm level, over the model's window, it is the element's
 window current. Elements 0 to 7 and the bleed drain their dc current, because their windows
 differ from it by under 0.5 count and each window run adds about 1.5 s to a model sample, which
-must stay under 20 s.
+the plan budgets at 20 s and which already takes about 24 s (attempt 2 below).
 
 The ``agree`` bench calibrates the whole circuit on transistors (``tb/agree_system.sp``) and the
 model, each on its own, and compares the 16 level currents (``agree.max_lsb``, limit 0.2 LSB).
@@ -96,10 +96,11 @@ ff_hot.
 Results
 -------
 
-Each agree figure is from ``signoff sim signoff/elmis.toml agree --corner CORNER`` with the drawn
-blocks extracted. The model figures are from ``signoff sim signoff/elmis.toml model --corner
-CORNER --samples 20``: yield is the mean of 20 seeds, the worst level the worst of 20 seeds over
-all 256 codes, and the calibration time and phase_err those of nominal devices.
+Every figure below is from the clean clone's CI run of commit 2c6cc47 (``bash .ci/run``), whose
+``signoff run signoff/elmis.toml`` runs the agree bench at each corner with the drawn blocks
+extracted and the model bench at each corner over 20 seeds. Yield is the mean of the 20 seeds,
+the worst level the worst of them over all 256 codes, and the calibration time and phase_err
+those of nominal devices.
 
 .. list-table::
    :header-rows: 1
@@ -109,59 +110,59 @@ all 256 codes, and the calibration time and phase_err those of nominal devices.
      - ss_cold
      - ff_hot
    * - agree.max_lsb (limit 0.2)
-     - 0.251
+     - 0.0006
      - 0.0004
      - 0.238
    * - agree.weight_diff_counts (limit 1)
-     - 0.32
-     - 0.48
-     - 0.20
+     - 0.10
+     - 0.21
+     - 0.26
    * - agree.same_weights_lsb
      - 0.0006
      - 0.0004
      - 0.0006
    * - codes whose sets differ
-     - 12, 128, 254
      - none
-     - 40
+     - none
+     - 255
    * - model.yield_pct
      - 100
      - 100
      - 100
    * - model.worst_lsb
-     - 0.299
-     - 0.345
-     - 0.349
+     - 0.334
+     - 0.341
+     - 0.365
    * - model.cal_time_us
-     - 778.3
-     - 792.2
-     - 762.2
+     - 774.6
+     - 788.8
+     - 759.2
    * - model.phase_err_lsb
-     - 0.139
+     - 0.213
      - 0.233
      - 0.349
    * - model.gain_err_pct over the seeds
-     - 0.074 to 0.100
-     - 0.110 to 0.139
-     - 0.083 to 0.108
+     - 0.040 to 0.061
+     - 0.062 to 0.101
+     - 0.061 to 0.100
 
 With the model searching on the transistors' stored weights the 16 levels agree within
 0.0006 LSB, so the element currents and their dependence on X are modelled well below the limit.
-The largest weight differences are those of elements 4 to 7, which drain their dc current in the
-model (0.48 count for element 7 at ss_cold). Elements 8 to 11 agree within 0.2 count.
 
-The codes that still differ choose sets one small element apart. At tt the trial sums at
-element 3 of code 12 and at element 1 of codes 128 and 254 exceed the target by 2, 2 and 1 counts
-on the transistors' weights, and fall 0, 0 and 2 counts short of it on the model's. At ff_hot the
-trial sum at element 2 of code 40 exceeds the target by 0.5 count on the transistors' weights and
-falls 0.5 count short on the model's. The stored weights behind them differ by one count
-(elements 3, 6 and 11 at tt, element 7 at ff_hot), where the analog weights differ by 0.09 to
-0.24 count and the crossing lies next to a count boundary. agree stays unmet in ``signoff/pending`` with these figures, as the
+The one code that still differs chooses sets one small element apart. At ff_hot the trial sum
+at element 2 of code 255 lands exactly on the target on the model's weights, so element 2 is
+kept, and exceeds it by 1 count on the transistors' weights. The stored weights behind it
+differ at element 11 by one count, where the analog weights of element 11 differ by 0.26 count
+and the crossing lies next to a count boundary, and the sums of the eight pedestals differ by
+one count at every corner. agree stays unmet in ``signoff/pending`` with these figures, as the
 plan's analysis of integer weights expects.
 
 With the gain in, the model's yield stays at 100 % at every corner. The worst level over the
-seeds is 0.30 to 0.35 LSB, against 0.33 to 0.37 LSB with dc windows, and phase_err rises from
-0.21, 0.12 and 0.18 LSB to 0.14, 0.23 and 0.35 LSB at tt, ss_cold and ff_hot.
+seeds is 0.33 to 0.37 LSB, as it was in the CI run of commit bf0f701, which had dc windows and
+the calibration bias of 100 nA. The model's vt_margin row (vt less int at the window start over
+the seeds) reads 10.7, 11.9 and 9.3 mV at tt, ss_cold and ff_hot, against 15.2, 16.7 and
+13.1 mV in that run; both the window charges and the calibration bias changed between the two
+runs, and no run here separates them.
 
 Attempts
 --------
@@ -204,6 +205,12 @@ blocks' extracted netlists. The first three rows are earlier attempts on the mod
      - 0.251
      - 0.0004
      - 0.238
+   * - 4: as 3, with the levels at the stimulation bias, the comparator powered down in the
+       level cases and the edge sources flat until the transients; weight_diff_counts 0.10,
+       0.21 and 0.26
+     - 0.0006
+     - 0.0004
+     - 0.238
 
 Attempt 1 left every transistor weight 0.16 to 0.53 count above the model's, the bleed too. The
 co-simulated logic's outputs stay low for their first 50 ns output delay, so the operating point
@@ -224,6 +231,22 @@ ss_cold --samples 0`` run took 22.0 s alone in ngspice, against 13.4 s without t
 pedestal), so a model sample takes about 24 s against the plan's 20 s. The model is then the same
 in the model and agree benches, which is worth more than the time.
 
-Attempt 3 is the circuit as built. It meets agree at ss_cold, and leaves one to three codes at tt
-and ff_hot whose decisions lie within 2 counts of the target, where stored weights one count
-apart choose sets one small element apart.
+Attempt 3 met agree at ss_cold, and left one to three codes at tt and ff_hot whose decisions
+lay within 2 counts of the target, where stored weights one count apart chose sets one small
+element apart. Beside those codes the levels differed by an amount that grew with the code,
+about 5.5e-5 of the level (0.016 LSB at code 254 at tt), on the model's own weights and on the
+transistors' alike. Since attempt 4 of ``gain_err`` (``doc/notes/measurement-gain.rst``)
+ref_en_h doubles the boost amplifier's bias during calibration, and the blocks deck held it
+high in every case, while the whole circuit delivers a level with ref_en_h low.
+
+Attempt 4 holds ref_en_h high in the blocks deck's calibration cases only. Its first run failed
+at tt: element 7 read no current. With ref_en_h low the comparator's bias was off while the
+deck kept the comparator powered, its operating point at element 7 did not converge, and
+ngspice fell back to a transient operating point of its own, which takes the sources' values at
+the end of that transient. By then the pedestal's edge sources had released the reset, joined o
+to int and muted the cascode. The comparator is now powered down in the level cases, as in
+elmis_top, and the edge sources stay flat until the pedestal's transient gives them their
+edges. In the agree runs at tt, ss_cold and ff_hot the sweep then converged at every case
+without the fallback, and the model's levels on the transistors' stored weights agree within
+0.0006 LSB. Attempt 4 is the
+circuit as built.

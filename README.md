@@ -31,7 +31,9 @@ is handed to a copy of the cascode on vddh so that X stays at 0.5 V. Both edges 
 outputs of level shifters of one design, launched on the rising clock edge. The restore current
 (11.7 nA from the bench, through a common-gate pfet) charges int and o back to vt, 30 mV above
 vr, and the logic counts half clocks from the window start to the comparator's crossing. One
-count is 1/16 of the restore current for one window.
+count is 1/16 of the restore current for one window. During a calibration the enable of the
+references also doubles the boost amplifier's bias to 200 nA, so that X lags less while o
+ramps; a level is delivered at 100 nA.
 
 A calibration waits for the comparator and vt to settle, discards one pedestal (no element),
 sums eight pedestals, measures a pedestal with a 16-clock window for the always-on bleed, and
@@ -62,7 +64,7 @@ all, and the status word (rsel 15) says whether the last stim edge was granted.
 | Window | 8 clocks of 10 MHz |
 | Compliance | out from 0.8 to 3.0 V |
 | Supplies | vdd 1.62 to 1.98 V, vddh 3.0 to 3.6 V, 0 to 70 C |
-| Calibration | 22 measurements, 762 to 793 us at 10 MHz |
+| Calibration | 22 measurements, 759 to 790 us at 10 MHz |
 | Search | 12 clocks, then 40 clocks of settling before busy falls |
 | Logic | 2,543 sky130_fd_sc_hd cells with 375 flip-flops, clock gated while idle |
 
@@ -93,7 +95,7 @@ all, and the status word (rsel 15) says whether the last stim edge was granted.
 
 ## Results
 
-Every figure below is from one run of `bash .ci/run` on a clean clone (commit bf0f701, 26 minutes on 8 cores), which runs
+Every figure below is from one run of `bash .ci/run` on a clean clone (commit 2c6cc47, 28 minutes on 8 cores), which runs
 `signoff run` on each configuration in `signoff/`. The DAC array and the sink core are
 simulated from their extracted layouts (capacitance only), and the other blocks from their
 schematics. A row with seeds holds each of those fixed mismatch seeds at every corner, and its
@@ -103,40 +105,47 @@ and seed, and its comparator noise is an estimate from `.noise`.
 
 | Row | Source | Limit | Seeds | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| main_tt, main_all: code 128 pulse into the electrode | transistors | 0.5 LSB | | 0.140 | 0.064 | 0.058 | met |
-| levels: worst of 16 codes | transistors | 0.5 LSB | | 0.192 | 0.140 | 0.118 | met |
-| levels_mismatch: worst of 16 codes | transistors | 0.5 LSB | 3 | 0.235 | 0.311 | 0.329 | met |
-| elem8_err: element 7, measured against dc | transistors | 5 nA | 5 | 0.79 | 0.71 | 0.96 | met |
-| gain_err: elements 8 to 11, measured against dc | transistors | 0.04 % | 3 | 0.087 | 0.127 | 0.090 | unmet, in `signoff/pending` |
+| main_tt, main_all: code 128 pulse into the electrode | transistors | 0.5 LSB | | 0.109 | 0.065 | 0.060 | met |
+| levels: worst of 16 codes | transistors | 0.5 LSB | | 0.140 | 0.098 | 0.118 | met |
+| levels_mismatch: worst of 16 codes | transistors | 0.5 LSB | 3 | 0.239 | 0.194 | 0.223 | met |
+| elem8_err: element 7, measured against dc | transistors | 5 nA | 5 | 0.56 | 0.51 | 0.50 | met |
+| gain_err: elements 8 to 11, measured against dc | transistors | 0.04 % | 3 | 0.047 | 0.089 | 0.072 | unmet, in `signoff/pending` |
 | zout: least output impedance at 6 uA, 0.8 to 3.0 V | transistors | 1 GOhm | | 2.13 | 1.69 | 1.78 | met |
-| pulse: 100 us full-scale charge against dc | transistors | 0.5 LSB | | 0.028 | 0.025 | 0.031 | met |
-| loop: worst phase margin, bleed alone to all on | transistors | 45 deg | | 61.5 | 62.9 | 58.5 | met |
+| pulse: 100 us full-scale charge against dc | transistors | 0.5 LSB | | 0.030 | 0.027 | 0.034 | met |
+| loop: worst phase margin, bleed alone to all on | transistors | 45 deg | | 52.8 | 54.5 | 49.5 | met |
 | idd: vdd plus vddh at full scale, logic idle at 10 MHz | transistors | 8 uA | | 3.97 | | | met |
 | yield: levels within 0.5 LSB of 256 (mean) | model | 95 % | 20 | 100 | 100 | 100 | met |
 | yield_stretch (mean) | model | 99 % | 20 | 100 | 100 | 100 | met (stretch) |
-| cal_time: calibration, start to done | model | 1000 us | | 778 | 792 | 762 | met |
-| inl_uncal: level error with the nominal weights | model | printed | | 15.9 | 7.0 | 24.2 | printed (stretch) |
-| agree: 16 level currents, model against transistors | model, transistors | 0.2 LSB | | 0.253 | 0.208 | 0.239 | unmet, in `signoff/pending` |
+| cal_time: calibration, start to done | model | 1000 us | | 775 | 789 | 759 | met |
+| inl_uncal: level error with the nominal weights | model | printed | | 15.9 | 6.8 | 24.2 | printed (stretch) |
+| agree: 16 level currents, model against transistors | model, transistors | 0.2 LSB | | 0.0006 | 0.0004 | 0.238 | unmet, in `signoff/pending` |
+| weights_agree: weights of elements 0 to 11 and the bleed, model against transistors | model, transistors | 1 count | | 0.10 | 0.21 | 0.26 | met |
 | logic_failures: logic bench around the model | Icarus | 0 | | 0 | | | met |
 | logic_reset_unknown: output bits unknown after reset | Icarus | 0 | | 0 | | | met |
 | flow_slack: worst setup or hold slack, slow and fast | OpenROAD | 0 ns | | 0.175 | | | met |
-| flow_violations: routing, DRC and antenna | OpenROAD | 0 | | 0 | | | met |
-| cal_time_stress: +15 mV offset, elements 10 % high | model | 1000 us | | 914 | 937 | 890 | met |
-| phase_err: crossing phase swept, codes 120, 254, 255 | model | 0.5 LSB | | 0.213 | 0.118 | 0.182 | met |
-| vt_margin: vt less int at the window start | model | 0 mV | 20 | 15.2 | 16.7 | 13.1 | met |
+| flow_violations: routing, DRC, antenna, and slew, capacitance and fanout at the slow, fast and typical corners | OpenROAD | 0 | | 0 | | | met |
+| cal_time_stress: +15 mV offset, elements 10 % high | model | 1000 us | | 911 | 933 | 887 | met |
+| phase_err: crossing phase swept, codes 120, 254, 255 | model | 0.5 LSB | | 0.213 | 0.233 | 0.349 | met |
+| vt_margin: vt less int at the window start | model | 0 mV | 20 | 10.7 | 11.9 | 9.3 | met |
 | cal_err, cal_stress_err: err after calibration | model | 0 | 20 | 0 | 0 | 0 | met |
 
-gain_err, levels_mismatch and the rows from cal_time_stress down are the project's own, in
-`signoff/elmis.toml`. The system bench also prints the calibration
-time on transistors (778, 793 and 762 us), which the model matches within 1 us.
+gain_err, levels_mismatch, weights_agree and the rows from cal_time_stress down are the
+project's own, in `signoff/elmis.toml`. The system bench also prints the calibration time on
+transistors (776, 790 and 760 us), which the model matches within 2 us.
 
-Over the 20 seeds the model's worst level of all 256 codes is 0.37 LSB at tt and ss_cold and
-0.33 LSB at ff_hot. The model takes dc element currents, so it carries none of the
-measurement gain error of gain_err, and its yield is optimistic by that much. At 12 to 15 of
-the 16 codes the model's level currents agree with the transistors' within 0.001 LSB. The rest
-differ by element 0 (0.21 to 0.25 LSB, more than the agree limit), because the two
-calibrations stored weights a few counts apart and their searches decided element 0 the other
-way (`doc/notes/model-agreement.rst`).
+The model's measurement carries the gain of the transistors' windows: elements 8 to 11 drain
+int and o with the charge that each one's window takes in a block simulation at the same corner
+and seed, from its armed operating point to int's crossing of vt's level. Over its 20 seeds
+the model's own gain error reads 0.040 to 0.061 %, 0.062 to 0.101 % and 0.061 to 0.100 % at
+tt, ss_cold and ff_hot, against 0.047, 0.089 and 0.072 % for three seeds on transistors. With
+the gain in, the yield stays at 100 % at every corner, and the worst level of all 256 codes
+over the seeds is 0.33, 0.34 and 0.37 LSB. The agree bench calibrates both sides, each on its
+own: their weights from the comparator's analog crossing time lie within 0.10, 0.21 and 0.26
+count, and their 16 level currents within 0.0006 LSB at tt and ss_cold. At ff_hot code 255
+differs by element 2 (0.238 LSB), because the two calibrations stored element 11 one count
+apart, and the trial sum at element 2 lands on the target on the model's weights and 1 count
+above it on the transistors'. With the model searching on the transistors' stored weights the
+levels agree within 0.0006 LSB at every corner (`doc/notes/model-agreement.rst`).
 
 The idd figure carries the synthesised elmis_ctrl at transistor level, idle after reset with
 clk at 10 MHz and stim high. It is simulated in 14 parts, the clock gate alone on the running
@@ -148,16 +157,17 @@ scale is 3.85 uA.
 
 The element bench also prints how the measurement is made. Over its five seeds the window's
 edges (rises of s_int_h and mute_h through half of vddh) lie within 0.1 ns of 800 ns, the
-resolution of the measure, at every corner. Node o starts each window within 55 mV of int, and
-int stays above 1.40 V in element 11's window. The stored weights and the bleed add up to 279.8
-LSB or more, so the search reaches full scale. The gain error comes from elements 8 to 10
-reading 0.05 to 0.13 % high and element 11 up to 0.1 % low at ff_hot. Its causes, the three
-attempts and their figures are in `doc/notes/measurement-gain.rst`.
+resolution of the measure, at every corner. Node o starts each window within 52 mV of int, and
+int stays above 1.41 V in element 11's window. The stored weights and the bleed add up to 280.7
+LSB or more, so the search reaches full scale. Over three seeds the gain error comes from
+elements 8 to 10 reading up to 0.089 % high at ss_cold and element 11 up to 0.072 % low at
+ff_hot. Its causes, the six attempts and their figures are in `doc/notes/measurement-gain.rst`.
 
 At the supply and passive crossings of the specification's ranges (ss with vddh high, ss and
 ff with both supplies low, ff with vdd high and vddh low, tt with the passives at either end),
 every short bench meets its row on the schematics. The least output impedance there is 1.23
-GOhm and the least phase margin 57.0 deg (`make crossings`, recorded in `doc/crossings.rst`).
+GOhm and the least phase margin 48.0 deg, with o on int at the calibration bias; with o on the
+electrode it is 57.0 deg (`make crossings`, recorded in `doc/crossings.rst`).
 
 | Level error over 20 seeds (model) | Calibrated and uncalibrated (model) |
 |---|---|
@@ -185,13 +195,15 @@ failures met on the way and their fixes are in `doc/notes/`, and the review of t
 | Block | Area | Wiring capacitance | pulse or zout, extracted (tt, ss_cold, ff_hot) |
 |---|---|---|---|
 | elmis_dac | 2,164 um2 (81.0 by 26.7 um) | 278 fF, of which 179 fF on ng and 6.7 fF on x | pulse 0.021, 0.019, 0.023 LSB |
-| elmis_sink | 659 um2 (about 41 by 16 um) | 128 fF | zout 2.13, 1.64, 1.78 GOhm |
+| elmis_sink | 659 um2 (about 41 by 16 um) | 132 fF | zout 2.14, 1.64, 1.78 GOhm |
 
 The two blocks take 2,823 um2 against the plan's goal of 3,500 um2. The elements sit in two
 rows of unit fingers facing each other across a channel that holds the drain switches and the
 X rail, each switch under its element's end, with the ng rails on the outer edges. Every device
 keeps its schematic's finger width to the kit's 10 nm grid. In the sink the amplifier's input
-pair and mirror loads sit side by side with one orientation. `make layout` draws both blocks
+pair and mirror loads sit side by side with one orientation. There gdump runs on metal 3 between two
+plates of o for about 1.2 fF, which returns the charge that the falling cascode gate sends into
+o at the window end (`doc/notes/measurement-gain.rst`, attempt 5). `make layout` draws both blocks
 with Magic (`layout/*.tcl`) into build/layout, and `make layout-png` draws these pictures
 (`layout/png.py`). The figures in the last column are from `signoff run` on
 `signoff/elmis_dac.toml` and `signoff/elmis_sink.toml`, which also pass the kit's KLayout DRC,
@@ -210,8 +222,8 @@ off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN at best.
 | `signoff/elmis_sink.toml` | analog | the sink core: DRC, LVS, extraction and the zout row; fault `amp_inputs_swapped` |
 
 Each runs its benches at the tt, ss_cold and ff_hot corners. The last run gave SIGNOFF OPEN for
-elmis, whose rows gain_err and agree stand unmet in `signoff/pending` after three recorded
-attempts each, and SIGNOFF PASS for elmis_dac and elmis_sink.
+elmis, whose rows gain_err and agree stand unmet in `signoff/pending` after six and four
+recorded attempts, and SIGNOFF PASS for elmis_dac and elmis_sink.
 
 ## Use
 
@@ -225,7 +237,7 @@ make system    # the whole circuit at tt
 ```
 
 `bash .ci/run` builds everything, runs the tests and the whole sign-off of every
-configuration, and prints the pending list. It takes about 26 minutes on 8 cores.
+configuration, and prints the pending list. It takes about 28 minutes on 8 cores.
 `make BENCH CORNER=ss_cold` runs one bench at one corner (system, elem8, pulse, idd, loop,
 zout, agree, logic, flow, and the block benches bias, comp, integ and lshv; the model bench
 runs with `signoff sim signoff/elmis.toml model`). `make
