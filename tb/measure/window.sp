@@ -7,7 +7,7 @@ meas tran t_close when v(xtop.mute_h)=$&vddh_half rise=$&edge from=$&t_cal
 * the length comes from one trig-targ measure, because each time found by when keeps seven
 * digits, which late in a calibration is 0.1 ns
 meas tran window_length trig v(xtop.s_int_h) val=$&vddh_half rise=$&edge td=$&t_cal targ v(xtop.mute_h) val=$&vddh_half rise=$&edge td=$&t_cal
-let window_err_ns = (window_length - 8*2*half_clock)*1e9 + 0*t_open + 0*t_close
+let window_err_ns = (window_length - 8*2*half_clock)*1e9
 echo "window_err_ns = $&window_err_ns"
 let t_to = t_close + 0.1u
 meas tran int_low min v(xtop.int) from=$&t_open to=$&t_to
