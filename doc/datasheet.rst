@@ -5,11 +5,11 @@ Elmis is a cathodic stimulation current sink for one electrode of a high-density
 implant on SKY130. It sinks 0 to 6 uA from the out pin in 256 levels of 23.4 nA. The current
 comes from twelve small nfet_01v8 elements, weighted with a radix of about 1.75 from 6 nA,
 whose common drain X is held at 0.5 V by a g5v0d10v5 regulated cascode. The elements are not
-matched to each other. At power-up the on-chip logic measures each of them by dual-slope
-integration on a 3 pF MIM capacitor and stores twelve weights, and every code write runs a
-redundant successive search that picks the set of elements whose weight sum is nearest to the
-code. One LSB is twice the restore current supplied on irst, so every level is a ratio to that
-current.
+matched to each other. Once irst has settled after power-up, a rising edge of cal starts a
+calibration, in which the on-chip logic measures each of them by dual-slope integration on a
+3 pF MIM capacitor and stores twelve weights. Every code write runs a redundant successive
+search that picks the set of elements whose weight sum is nearest to the code. One LSB is twice
+the restore current supplied on irst, so every level is a ratio to that current.
 
 Pins
 ----
@@ -25,11 +25,14 @@ Pins
    * - vdd
      - supply
      - 1.62 to 1.98 V
-     - core supply of the logic, the elements and the level shifters
+     - core supply of the logic, the elements and the level shifters. vdd must be in range
+       before vddh rises and must not fall while vddh is up.
    * - vddh
      - supply
      - 3.0 to 3.6 V
-     - output supply of the cascode, the amplifier, the integrator and the comparator
+     - output supply of the cascode, the amplifier, the integrator and the comparator. With
+       vddh alone, the dump and electrode switches conduct together and current flows from
+       vddh into the electrode.
    * - vss
      - supply
      - 0 V
@@ -42,7 +45,7 @@ Pins
      - input
      - analog
      - 11.7 nA restore current, sourced into the pin, which the common-gate device holds
-       about 1 V above vdd
+       about 1 V above vdd. cal must wait until the pin has charged to that voltage.
    * - out
      - output
      - vddh
@@ -141,6 +144,11 @@ reaches the electrode.
 Calibration
 -----------
 
+Apply irst, and raise cal only once its pin has charged to its operating voltage. From 0 V the
+pin charges at the restore current alone, which takes its capacitance times that voltage over
+11.7 nA. A calibration raised earlier fails. It ends with err, or, near the end of the charge,
+it ends without err with every weight too low.
+
 A rising edge of cal starts a calibration, or queues one if a search, a write or another
 calibration is under way. cal is ignored while stim is high. The calibration runs the
 following steps at 10 MHz:
@@ -174,6 +182,9 @@ fraction bits, and the bleed weight is the 16-clock pedestal less the average. A
 reaches 8191 half counts, or a comparator already high at the window start, ends the
 calibration with err set, all weights at all ones and sel at zero. When the calibration ends
 without err the held code is searched again.
+
+The stored weights hold at the vdd and temperature of their calibration. Calibrate again after
+either has changed.
 
 Search
 ------
@@ -232,13 +243,14 @@ Every bit reads 0 after reset, and bits 0 and 1 stay 0 until the first stim edge
 Electrical characteristics
 --------------------------
 
-The figures below come from one run of ``bash .ci/run`` on a clean clone (commit 2c6cc47, 28 minutes on 8 cores), which
-runs ``signoff run signoff/elmis.toml`` at the corners tt (1.8 V, 27 C, vddh 3.3 V), ss_cold
-(1.62 V, 0 C, vddh 3.0 V, passives high) and ff_hot (1.98 V, 70 C, vddh 3.6 V, passives low).
-The DAC array and the sink core are simulated from their extracted layouts (capacitance only)
-and the other blocks from their schematics. Min and max are taken over the three corners, and
-over the mismatch seeds where the seeds column gives a number. Typ is tt with nominal devices,
-or the tt seeds' worst for a row with seeds. A model figure comes from the real-number model
+The figures below come from one run of ``bash .ci/run`` on a clean clone (commit 2c6cc47,
+28 minutes on 8 cores), which runs ``signoff run signoff/elmis.toml`` at the corners tt (1.8 V,
+27 C, vddh 3.3 V), ss_cold (1.62 V, 0 C, vddh 3.0 V, passives high) and ff_hot (1.98 V, 70 C,
+vddh 3.6 V, passives low). The DAC array and the sink core are simulated from their extracted
+layouts (capacitance only) and the other blocks from their schematics. Min and max are taken
+over the three corners, and over the mismatch seeds where the seeds column gives a number. Typ
+is tt with nominal devices, or the tt seeds' worst for a row with seeds. Every level figure is
+with the calibration made at the same corner. A model figure comes from the real-number model
 with parameters from block simulations at the same corner and seed. The comparator noise in the
 model is an estimate from ``.noise`` of elmis_comp, because ngspice's devices are silent in a
 transient.

@@ -326,3 +326,9 @@ the model and its benches, and by taking that run's element-bench and model fold
        on its own (the s_elec driver becomes a nor4_4), and ``flow_violations`` counts those
        violators at the slow, fast and typical corners.
      - row ``flow_violations``; ``tests/flow/figures.tcl``
+   * - 36
+     - A cal raised before irst's pin has charged fails, vddh without vdd drives the electrode,
+       and stored weights hold only at their calibration's vdd and temperature.
+     - serious
+     - The datasheet states these conditions of use.
+     - no bench

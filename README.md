@@ -3,8 +3,9 @@
 Elmis is a self-calibrating cathodic stimulation current sink for a high-density epiretinal
 implant on SKY130. It sinks 0 to 6 uA from one electrode in 256 levels of 23.4 nA. Twelve small
 nfet_01v8 current elements, weighted with a radix of about 1.75 from 6 nA, share a drain node X
-under a g5v0d10v5 regulated cascode. At power-up the on-chip logic measures every element by
-dual-slope integration on a 3 pF MIM node and stores twelve weights. On each code write a
+under a g5v0d10v5 regulated cascode. Once irst has settled after power-up, a rising edge of cal
+starts a calibration, in which the on-chip logic measures every element by dual-slope
+integration on a 3 pF MIM node and stores twelve weights. On each code write a
 redundant successive search of twelve clocks picks the set of elements whose weight sum is
 nearest to the code. One LSB is twice the bench restore current, so the weights are ratios to
 that current, and no element needs to match another.
@@ -74,7 +75,7 @@ all, and the status word (rsel 15) says whether the last stim edge was granted.
 |---|---|---|
 | vdd, vddh, vss | supply | core and output supplies |
 | ibias | input | 1 uA bench reference, sunk |
-| irst | input | 11.7 nA bench restore current, held about 1 V above vdd by the common gate (2.73 to 2.98 V in the integ bench) |
+| irst | input | 11.7 nA bench restore current, held about 1 V above vdd by the common gate (2.73 to 2.98 V in the integ bench). cal must wait until the pin has charged to that voltage. |
 | out | output | electrode, 0.8 to 3.0 V while stimulating |
 | clk, rst_n | input | 10 MHz clock, asynchronous reset |
 | cal | input | starts a calibration, ignored while stim is high |
@@ -82,6 +83,9 @@ all, and the status word (rsel 15) says whether the last stim edge was granted.
 | stim | input | steers the output to the electrode while high, with no clock; granted only while busy is low |
 | busy, err | output | a write or calibration pending or under way; the last calibration failed |
 | rsel[3:0], rdata[13:0] | input, output | read-back: weights 0 to 11, pedestal sum (12), bleed weight (13), last raw count (14), status word (15) |
+
+vdd must be in range before vddh rises and must not fall while vddh is up. With vddh alone, the
+dump and electrode switches conduct together and current flows from vddh into the electrode.
 
 | rsel 15 bit | Status |
 |---|---|
